@@ -1,0 +1,112 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst  review of the converter plan
+.. ---------------------------------------------------------------------------
+
+=======================
+sokfoldslope design review
+=======================
+
+1 Scope
+=======
+
+The plan was reviewed before any design work by reading and arithmetic, with
+no simulation, to find faults that could be shown with a concrete failing case.
+A second reading of the plan found four more cases (S1 to S4). No limit of the
+specification was eased to resolve any of them.
+
+2 Findings
+==========
+
+The table lists each finding, its severity, the fix in the design as it now
+stands and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Potentiostat noise reaches the count. Above the loop crossover Ccell
+       holds WE, so the pass device turns OTA_P output noise into isns current
+       (gm x A_P x en), 0.2 to 0.6 pA/rtHz against 0.03 pA/rtHz of sensor shot
+       noise. The code noise becomes 3 to 9 LSB rms at 2.5 nA.
+     - serious
+     - OTA_P keeps A_P(f) x en at or below 0.35 uV/rtHz, the Vpol source is
+       1 kohm, and the model takes the isns noise spectrum from a .noise run.
+     - potentiostat_ac (isns noise figures), model_code_noise (pending)
+   * - R2
+     - With the pass device at Vds = 65 mV its current moves 2.8 %/mV with its
+       drain, and isns sits at different voltages on sum and on dump. The fold
+       charge varies by 0.4 to 1.2 fC across 0 to 5 nA and INL is 2.5 to 9 LSB.
+     - serious
+     - vcm at 0.47 vdd gives the long-channel pass device 0.2 V. The threshold
+       moves to its own tap at 0.29 vdd with an uncounted align phase, dump has
+       its own tap and the integrator takes vcm through an RC filter. The
+       charge bench refers charge to the sensor source's current.
+     - residual_charge_spread, model_inl (pending)
+   * - R3
+     - At ff and 70 C five minimum junctions on sum leak 0.35 pA, and
+       ngspice's default gmin adds 0.7 pA a junction.
+     - serious
+     - Sum-side devices sit in an isolated p-well tied to vcm, the reset
+       switch is a T-switch with its middle node on vcm, and the leakage and
+       charge benches set gmin and abstol and check a known diode first.
+     - leakage
+   * - R4
+     - A frame bench that steps the sensor current cannot settle: WE settles
+       with Ccell / ((A + 1) gm), 0.3 to 2.5 ms, so a 1 nA frame counts 2 to
+       17 LSB short.
+     - moderate
+     - The zero frame and the signal frame start from their own operating
+       points, as two ngspice processes, because d_cosim allows one instance a
+       process and does not survive reset. WE drift is printed as a guard.
+     - short_frame_typical, short_frame
+   * - R5
+     - DOWN always lasted one clock, so a zero frame counted 2 whatever the
+       pedestal and a missing pedestal passed.
+     - moderate
+     - The sequencer samples comp at the end of UP and skips DOWN when vint
+       is already below vth.
+     - pedestal_count; the planted fault that removes the pedestal (pending)
+   * - R6
+     - With full scale equal to the nominal reference, codes clip when Iref is
+       low.
+     - moderate
+     - count is a raw 16-bit total. Over-range is only the 34,000-clock limit.
+     - model_conversion_time, model_inl (pending)
+   * - R7
+     - A polarised sensor never gives zero current, so N0 comes from
+       production test at one temperature and drifts about 6 LSB over 0 to
+       70 C.
+     - moderate
+     - None in the circuit. The datasheet states when N0 is valid.
+     - datasheet, calibration section
+   * - R8
+     - With no sensor WE sees only its pad, and the potentiostat has 31 deg of
+       phase margin.
+     - moderate
+     - An on-chip capacitor on WE bounds the WE pole, and the stability sweep
+       includes pad only.
+     - potentiostat_stability
+   * - R9
+     - Once drawn, the integrator loop cannot be broken in a bench, and the
+       reset follower is the least damped state.
+     - moderate
+     - The core brings out and bot out on separate pins, joined in the top.
+       The reset T-switch connects to bot, so one break opens both loops.
+     - integrator_stability, ota_gain, ota_phase_margin
+   * - R10
+     - Larger matched bridge switches would net more than 1 fC a fold.
+     - caution
+     - Sum-side switches are minimum size.
+     - residual_charge
+   * - R11
+     - With Iref 5 % low, the conversion barely fits 34,000 clocks.
+     - caution
+     - A strong-inversion cascoded mirror with long channels, and Iref
+       printed at each corner.
+     - model_conversion_time (pending), iref_na of frame and potentiostat_dc

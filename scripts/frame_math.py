@@ -1,0 +1,82 @@
+# ---------------------------------------------------------------------------
+# frame_math.py  short-frame counts to converter figures
+# ---------------------------------------------------------------------------
+"""Figures of a short frame from its two conversions.
+
+The zero-current frame gives N0, the frame at the sensor current gives N.
+With Is the sensor current, Iref the reference current measured in the same
+run and K the number of up-clocks in the frame:
+
+    code       = N - N0
+    ideal      = K * Is / Iref
+    error      = code - ideal                          (LSB)
+    gain error = 100 * (code / (K * Is / Iref_nominal) - 1)   (%)
+"""
+
+import re
+
+REFERENCE_NOMINAL = 5e-9
+COUNT_MAX = 65535
+
+_FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class FrameError(ValueError):
+    """A frame log that cannot give a figure."""
+
+
+def read_figures(text, names):
+    """Return {name: float} for every name printed as 'name = number'.
+
+    A name that is missing, printed twice or not a finite number raises
+    FrameError, so that a broken run can never pass as a figure.
+    """
+    found = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise FrameError(f"{name} is printed twice")
+        try:
+            number = float(value)
+        except ValueError:
+            raise FrameError(f"{name} is not a number: {value!r}") from None
+        if number != number or number in (float("inf"), float("-inf")):
+            raise FrameError(f"{name} is not finite: {value!r}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise FrameError("missing " + ", ".join(missing))
+    return found
+
+
+def check_count(count):
+    """A count must be a whole number from 0 to 65,534 (65,535 is over-range)."""
+    if count != int(count) or not 0 <= count <= COUNT_MAX:
+        raise FrameError(f"count {count} is not a 16-bit whole number")
+    if count == COUNT_MAX:
+        raise FrameError("the conversion ended over range")
+    return int(count)
+
+
+def frame_figures(count_signal, count_zero, sensor_current, reference_current,
+                  up_clocks):
+    """Error, ideal and gain error of one short frame."""
+    count_signal = check_count(count_signal)
+    count_zero = check_count(count_zero)
+    if reference_current <= 0:
+        raise FrameError(f"reference current {reference_current} is not positive")
+    if sensor_current <= 0:
+        raise FrameError(f"sensor current {sensor_current} is not positive")
+
+    code = count_signal - count_zero
+    ideal = up_clocks * sensor_current / reference_current
+    nominal = up_clocks * sensor_current / REFERENCE_NOMINAL
+    return {
+        "code": code,
+        "ideal": ideal,
+        "error_lsb": code - ideal,
+        "gain_error_pct": 100.0 * (code / nominal - 1.0),
+    }
