@@ -75,15 +75,16 @@ rcount15 count15 0 1meg
 
 .save v(we) v(vdd) v(vdd_source) v(up) v(dn) v(rst) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-.save @m.xdut.xreference.xmp_out.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * No separate op: a d_cosim instance does not survive a second analysis, so
 * the operating point is checked at the first point of the transient.
 tran 20n 460u
 
-if abs(v(we)[0] - 0.6) gt 0.1
-  echo "frame error: operating point has WE at $&v(we)[0] V"
+let we_op = v(we)[0]
+if abs(we_op - 0.6) gt 0.1
+  echo "frame error: operating point has WE at $&we_op V"
   quit 1
 end
 if abs(v(xdut.vint)[0] - v(xdut.vcm)[0]) gt 0.05
@@ -132,7 +133,7 @@ meas tran threshold find v(xdut.vth) at=$&t_residue
 let residue_mv = 1000 * (residue - threshold)
 echo "residue_mv = $&residue_mv"
 
-meas tran iref_avg avg @m.xdut.xreference.xmp_out.msky130_fd_pr__pfet_01v8[id] from=$&t_align to=$&t_done
+meas tran iref_avg avg @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id] from=$&t_align to=$&t_done
 let iref_na = 1e9 * abs(iref_avg)
 echo "iref_na = $&iref_na"
 

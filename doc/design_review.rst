@@ -2,17 +2,18 @@
 .. design_review.rst  review of the converter plan
 .. ---------------------------------------------------------------------------
 
-=======================
+==========================
 sokfoldslope design review
-=======================
+==========================
 
 1 Scope
 =======
 
 The plan was reviewed before any design work by reading and arithmetic, with
 no simulation, to find faults that could be shown with a concrete failing case.
-A second reading of the plan found four more cases (S1 to S4). No limit of the
-specification was eased to resolve any of them.
+A second reading of the plan found four more cases (S1 to S4), each checked
+against the first circuit by the shortest simulation that could show it. No
+limit of the specification was eased to resolve any of them.
 
 2 Findings
 ==========
@@ -46,7 +47,9 @@ stands and the test or run that covers it.
      - vcm at 0.47 vdd gives the long-channel pass device 0.2 V. The threshold
        moves to its own tap at 0.29 vdd with an uncounted align phase, dump has
        its own tap and the integrator takes vcm through an RC filter. The
-       charge bench refers charge to the sensor source's current.
+       charge bench refers the charge to the pass current at the operating
+       point, with isns on dump, so a change while isns is on sum stays in
+       the residual.
      - residual_charge_spread, model_inl (pending)
    * - R3
      - At ff and 70 C five minimum junctions on sum leak 0.35 pA, and
@@ -110,3 +113,49 @@ stands and the test or run that covers it.
      - A strong-inversion cascoded mirror with long channels, and Iref
        printed at each corner.
      - model_conversion_time (pending), iref_na of frame and potentiostat_dc
+   * - S1
+     - The count weights isns noise through 64 windows spread over 25 ms, so
+       most of its response lies below 40 Hz, where the potentiostat loop does
+       not suppress OTA_P noise. Bounding A_P x en only from 2.6 kHz up leaves
+       the noise at low frequency, and the pass device's own noise, outside
+       the budget.
+     - serious
+     - Still open. potentiostat_ac integrates the isns .noise spectrum from
+       1 Hz to 10 kHz, weighted by the window train at 2.5 nA, and gives
+       1.19 LSB at tt_27C_1v80 against the potentiostat's 0.40 LSB share.
+       OTA_P must be resized.
+     - isns_code_noise and model_code_noise (both pending)
+   * - S2
+     - The plan let N0 be taken with the sensor unpolarised by lowering vpol.
+       The NMOS pass device can only source current, so WE is left to the
+       pedestal sink and N0 no longer holds the pedestal. In this circuit a
+       scratch operating point at ff_70C_1v89 with vpol at 0 V left WE at
+       0.71 V with 138 pA in the pass device, because OTA_P loses its tail,
+       so the sensor would not be unpolarised either.
+     - serious
+     - N0 is taken with WE held at Vpol and the sensor disconnected, or with
+       its counter electrode raised to Vpol. Lowering vpol is not a
+       calibration step.
+     - datasheet, calibration section; zero_frame and frame take N0 with WE
+       at Vpol
+   * - S3
+     - After the sensor current falls, only the excess pass current charges
+       Ccell, so the pass current settles with Ccell n Vt / (A_P Iped) and N0
+       reads high for many seconds. The plan gave no wait for this.
+     - moderate
+     - potentiostat_settling steps 5 nA to zero and powers up with Ccell
+       discharged, at 100 nF and 1 uF. The pass current needs up to 101 s
+       (100 nF) and 1008 s (1 uF) at ff_70C_1v89 to come within 1 LSB. The
+       datasheet gives the waits, and own rows hold the simulation to them.
+     - host_wait_step_100n, host_wait_step_1u, host_wait_powerup_100n,
+       host_wait_powerup_1u
+   * - S4
+     - The conversion-time row reads 34.0 ms when a 5 nA conversion times
+       out at 34,000 clocks, which meets its 34 ms limit, and it runs only at
+       the slow corner with nominal Iref.
+     - moderate
+     - Not built yet. The model's conversion-time bench must fail on count
+       65,535 and must run its 5 nA conversion with the lowest Iref found
+       over the corners and the mismatch run. The rule stands in the
+       datasheet's section on the model.
+     - model_conversion_time (pending)

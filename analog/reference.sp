@@ -1,0 +1,147 @@
+* ---------------------------------------------------------------------------
+* reference.sp  5 nA reference, bias currents and divider
+* ---------------------------------------------------------------------------
+
+.subckt reference ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd vss
+
+* input diode
+* The 150 kohm resistor sets the cascode gates 0.15 V below the mirror gates,
+* which holds every mirror stack in saturation with 0.26 V across it.
+xmd0    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit: 100 nA, strong inversion
+xmd1    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd2    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd3    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd4    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd5    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd6    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd7    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd8    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmd9    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmci    pg     ibias  ain    vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 200 copies of xmcr: equal vsg
+xrb1    pg     rb1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ 3 x 50 kohm
+xrb2    rb1    rb2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrb3    rb2    ibias  vss         sky130_fd_pr__res_high_po w=0.35 l=41
+
+* reference output, 200:1
+xmr0    r1     pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 20 units in series: 5 nA
+xmr1    r2     pg     r1     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr2    r3     pg     r2     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr3    r4     pg     r3     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr4    r5     pg     r4     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr5    r6     pg     r5     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr6    r7     pg     r6     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr7    r8     pg     r7     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr8    r9     pg     r8     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr9    r10    pg     r9     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr10   r11    pg     r10    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr11   r12    pg     r11    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr12   r13    pg     r12    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr13   r14    pg     r13    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr14   r15    pg     r14    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr15   r16    pg     r15    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr16   r17    pg     r16    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr17   r18    pg     r17    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr18   r19    pg     r18    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr19   aref   pg     r19    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcr    iref   ibias  aref   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode: same density as xmci
+
+* pedestal, 5 nA mirrored down to 100 pA
+xmq0    p1     pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ copy of the reference stack
+xmq1    p2     pg     p1     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2    p3     pg     p2     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3    p4     pg     p3     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq4    p5     pg     p4     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq5    p6     pg     p5     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq6    p7     pg     p6     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq7    p8     pg     p7     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq8    p9     pg     p8     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq9    p10    pg     p9     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq10   p11    pg     p10    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq11   p12    pg     p11    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq12   p13    pg     p12    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq13   p14    pg     p13    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq14   p15    pg     p14    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq15   p16    pg     p15    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq16   p17    pg     p16    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq17   p18    pg     p17    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq18   p19    pg     p18    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq19   aped   pg     p19    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmcq    nd     ibias  aped   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmcr
+xmn0    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ diode: 5 units of 1 nA
+xmn1    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn3    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo0    we     nd     n1     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 12 units in series: 100 pA
+xmo1    n1     nd     n2     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2    n2     nd     n3     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3    n3     nd     n4     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4    n4     nd     n5     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo5    n5     nd     n6     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo6    n6     nd     n7     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo7    n7     nd     n8     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo8    n8     nd     n9     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo9    n9     nd     n10    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo10   n10    nd     n11    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo11   n11    nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias outputs, 1 uA each
+xmbpot  apot   pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units: 1 uA
+xmcpot  ib_pot ibias  apot   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmci
+xmbint  aint   pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units: 1 uA
+xmcint  ib_int ibias  aint   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmci
+xmbcmp  acmp   pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ten units: 1 uA
+xmccmp  ib_cmp ibias  acmp   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmci
+
+* divider, vcm and vth
+* Seventeen equal units give vcm at 8/17 and vth at 5/17 of vdd.
+* dump has a string of its own, so its steps never reach vcm.
+xra1    vss    da1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ 42 kohm unit, 2.5 uA
+xra2    da1    da2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra3    da2    da3    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra4    da3    da4    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra5    da4    vth    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra6    vth    da6    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra7    da6    da7    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra8    da7    vcm    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra9    vcm    da9    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra10   da9    da10   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra11   da10   da11   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra12   da11   da12   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra13   da12   da13   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra14   da13   da14   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra15   da14   da15   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra16   da15   da16   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra17   da16   vdd    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+
+* divider, dump
+xrd1    vss    db1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ matches the vcm string
+xrd2    db1    db2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd3    db2    db3    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd4    db3    db4    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd5    db4    db5    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd6    db5    db6    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd7    db6    db7    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd8    db7    dump   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd9    dump   db9    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd10   db9    db10   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd11   db10   db11   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd12   db11   db12   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd13   db12   db13   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd14   db13   db14   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd15   db14   db15   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd16   db15   db16   vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd17   db16   vdd    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+
+* decoupling
+xcvcm   vcm    vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                    $ 5 pF
+xcdump  dump   vss                sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                  $ 20 pF: softens the 5 nA steps
+xcvth   vth    vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                    $ 5 pF
+
+* wire estimates
+cw_pg    pg     vss              20f  $ wire estimate
+cw_ibias ibias  vss              20f  $ wire estimate
+cw_iref  iref   vss              10f  $ wire estimate
+cw_nd    nd     vss              10f  $ wire estimate
+
+.ends reference

@@ -1,0 +1,216 @@
+residual charge per fold from the bridge and reset
+* ---------------------------------------------------------------------------
+* charge.sp  residual charge per fold across sensor current
+* ---------------------------------------------------------------------------
+
+.include analog/core.sp
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+* gmin sits across every junction in ngspice, so it is set far below the
+* junction currents, and the tolerances are tight because 0.1 fC on 2 pF
+* is only 50 uV. itl4 lets a switch edge converge at ss_0C_1v71, where the
+* default of 10 iterations ended the run with "timestep too small".
+.options gmin=1e-15 abstol=1e-16 reltol=1e-5 chgtol=1e-18 vntol=1e-9 itl4=100
+
+vsupply vdd 0 {vdd}
+
+* ---------------------------------------------------------------------------
+* Fold timing, 1 us clocks
+* ---------------------------------------------------------------------------
+
+* Reset to 5 us, align 10 to 140 us, up 144 to 400 us, then down for as many
+* clocks as (Is + Iped) x 256 / Iref needs: 6, 134 and 262.
+* The controls are Norton sources behind their 100 ohm, because a voltage
+* source's branch at abstol 1e-16 stopped the 1 uF runs with "timestep too
+* small" at the switch edges.
+.param sensor = 0
+.param ccell  = 1n
+.param gate   = {vdd/100}
+
+irst     0 rst_s pwl(0 {gate} 5u {gate} 5.005u 0)
+iup      0 up_s  pwl(0 0 144u 0 144.005u {gate} 400u {gate} 400.005u 0)
+idn      0 dn_s  pwl(0 0 10u 0 10.005u {gate} 140u {gate} 140.005u 0 400u 0 400.005u {gate} 406u {gate} 406.005u 0)
+rrst     rst_s 0 100
+rup      up_s  0 100
+rdn      dn_s  0 100
+
+xbrst    rst_s 0 0 vdd vdd rst   sky130_fd_sc_hd__buf_1
+xirst    rst_s 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_1
+xbup     up_s  0 0 vdd vdd up    sky130_fd_sc_hd__buf_1
+xiup     up_s  0 0 vdd vdd up_b  sky130_fd_sc_hd__inv_1
+xbdn     dn_s  0 0 vdd vdd dn    sky130_fd_sc_hd__buf_1
+xidn     dn_s  0 0 vdd vdd dn_b  sky130_fd_sc_hd__inv_1
+
+* ---------------------------------------------------------------------------
+* Converter path: reference, potentiostat, sensor, core and comparator
+* ---------------------------------------------------------------------------
+
+ibias    ib     0      1u
+rbias    ib     0      100meg
+xref     ib iref_ref we_ref vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
+
+* sensor model and Vpol through 1 kohm, as a Norton source for the same reason
+isensor  we     0      {sensor}
+csensor  we     0      {ccell}
+rsensor  we     0      100g
+ipol     0      vpol   {0.6/1k}
+rpol     vpol   0      1k
+xpot     vpol we isns_pot ib_pot vdd 0 potentiostat
+
+* reference, pedestal and pass current ammeters
+vamref   iref_ref iref   0
+vamped   we       we_ref 0
+vampass  isns_pot isns   0
+
+xcore    isns iref dump vcm vint vint up up_b dn dn_b rst rst_b ib_int vdd 0 core
+xcmp     vint vth vdd cmp ib_cmp vdd 0 comparator
+
+* wiring of the analog top
+cw_isns  isns  0 15f
+cw_iref  iref  0 15f
+cw_vint  vint  0 10f
+cw_vth   vth   0 10f
+cw_vcm   vcm   0 10f
+cw_dump  dump  0 10f
+
+* ---------------------------------------------------------------------------
+* Known charge: 1 fC into 2 pF
+* ---------------------------------------------------------------------------
+
+iknown   0 known pwl(0 0 300u 0 300.005u 1n 301u 1n 301.005u 0)
+xknown1  known 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xknown2  known 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xknown3  known 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xknown4  known 0 sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+rknown   known 0 1t
+
+.control
+* gate drive of the Norton controls at this corner's supply
+op
+let gate = v(vdd)/100
+set gate = "$&gate"
+destroy all
+
+set worst = 0
+set low1n = 1e9
+set high1n = -1e9
+set low1u = 1e9
+set high1u = -1e9
+let up = 256u
+let first = 1420
+
+foreach cap 1n 1u
+  foreach point 0 1 2
+
+    * ---------------------------------------------------------------------
+    * Fold at one current and Ccell
+    * ---------------------------------------------------------------------
+    if $point = 0
+      alterparam sensor = 0
+    end
+    if $point = 1
+      alterparam sensor = 2.5n
+    end
+    if $point = 2
+      alterparam sensor = 5n
+    end
+    alterparam ccell = $cap
+    reset
+    if $point = 0
+      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 406u $gate 406.005u 0 ]
+      let down = 6u
+      let stop = 4100
+      let sensor = 0
+    end
+    if $point = 1
+      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 534u $gate 534.005u 0 ]
+      let down = 134u
+      let stop = 5380
+      let sensor = 2.5n
+    end
+    if $point = 2
+      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 662u $gate 662.005u 0 ]
+      let down = 262u
+      let stop = 6660
+      let sensor = 5n
+    end
+
+    * Iref and the pass current are steady, so both come from the operating
+    * point, where isns is on dump. The pass current carries the sensor
+    * source, the pedestal, the 100 Gohm of the sensor model and the leakage
+    * of the WE junctions (about 19 pA at ff_70C_1v89).
+    op
+    let iref = i(vamref)
+    let iped = i(vamped)
+    let ipass = -i(vampass)
+    if iped < 10p or iref < 1n or ipass < iped
+      echo "charge error: operating point failed at Ccell $cap, point $point"
+      quit 1
+    end
+    set iref = "$&iref"
+    set iped = "$&iped"
+    set ipass = "$&ipass"
+
+    save vint xcore.sum known
+    tran 0.1u 670u 0 0.5u
+    let ended = time[length(time) - 1]
+    if ended < 669u
+      echo "charge error: transient stopped early at Ccell $cap, point $point"
+      quit 1
+    end
+    linearize
+
+    * known charge check
+    let cknown = @c.xknown1.c1[capacitance] + @c.xknown2.c1[capacitance]
+    let cknown = cknown + @c.xknown3.c1[capacitance] + @c.xknown4.c1[capacitance]
+    let known_fc = cknown * (v(known)[3100] - v(known)[2900]) * 1e15
+    if abs(known_fc - 1) > 0.01
+      echo "charge error: known charge of 1 fC read as $&known_fc fC"
+      quit 1
+    end
+
+    * Every fold starts in hold at 142 us and ends in hold 4 us after its
+    * last down clock. The charge is referred to the pass current with isns on
+    * dump, so a change of the pass current while isns is on sum stays in it.
+    let cint = @c.xcore.xcint1.c1[capacitance] + @c.xcore.xcint2.c1[capacitance]
+    let cint = cint + @c.xcore.xcint3.c1[capacitance] + @c.xcore.xcint4.c1[capacitance]
+    let held = v(vint) - v(xcore.sum)
+    let charge = cint * (held[stop] - held[first])
+    let ideal = $ipass * up - $iref * down
+    let residual = (charge - ideal) * 1e15
+    echo "Ccell $cap, Is $&sensor A, pass $ipass A, Iped $iped A, Iref $iref A, residual $&residual fC"
+
+    let magnitude = abs(residual)
+    if magnitude > $worst
+      set worst = "$&magnitude"
+    end
+    if $cap = 1n
+      if residual < $low1n
+        set low1n = "$&residual"
+      end
+      if residual > $high1n
+        set high1n = "$&residual"
+      end
+    else
+      if residual < $low1u
+        set low1u = "$&residual"
+      end
+      if residual > $high1u
+        set high1u = "$&residual"
+      end
+    end
+    destroy all
+  end
+end
+
+let spread1n = $high1n - $low1n
+let spread1u = $high1u - $low1u
+let spread_fc = spread1n
+if spread1u > spread1n
+  let spread_fc = spread1u
+end
+echo "residual_fc = $worst"
+echo "spread_fc = $&spread_fc"
+.endc
+
+.end
