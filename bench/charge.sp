@@ -8,9 +8,10 @@ residual charge per fold from the bridge and reset
 
 * gmin sits across every junction in ngspice, so it is set far below the
 * junction currents, and the tolerances are tight because 0.1 fC on 2 pF
-* is only 50 uV. itl4 lets a switch edge converge at ss_0C_1v71, where the
-* default of 10 iterations ended the run with "timestep too small".
-.options gmin=1e-15 abstol=1e-16 reltol=1e-5 chgtol=1e-18 vntol=1e-9 itl4=100
+* is only 50 uV. Gear integration and a higher itl4 let the switch edges
+* converge at ss_0C_1v71, where the trapezoidal rule ended the run with
+* "timestep too small".
+.options gmin=1e-15 abstol=1e-16 reltol=1e-5 chgtol=1e-18 vntol=1e-9 itl4=100 method=gear
 
 vsupply vdd 0 {vdd}
 

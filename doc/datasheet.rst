@@ -227,14 +227,14 @@ named, and an empty cell was not run or not measured.
    * - Residual charge per fold (charge)
      - 1
      - 0.080
-     -
+     - 0.101
      - 0.147
      - fC
    * - Residual charge spread, 0 to 5 nA (charge)
      - 0.1
      - 0.071
-     -
-     - 0.053
+     - 0.048
+     - 0.054
      - fC
    * - Integrator OTA gain (integrator_ac)
      - 60 at ss
@@ -325,8 +325,9 @@ next falling edge.
 7 Known limitations
 ===================
 
-The following figures are not met by the first circuit, and stand on the
-pending list of the sign-off with their reasons.
+The first circuit has the following limitations. Those that miss a row of
+the specification stand on the pending list of the sign-off with their
+reasons.
 
 * OTA_P's balanced output follows the Vsg of its PMOS load, while the pass
   gate needs Vpol plus the Vgs of the pass device. At ff_70C_1v89 WE sits
@@ -335,8 +336,7 @@ pending list of the sign-off with their reasons.
   frame stop at their operating-point check there.
 * The isns noise in the count is 1.19 LSB at tt_27C_1v80, three times the
   potentiostat's share of the code-noise budget.
-* The residual charge at ss_0C_1v71 was not measured, because the charge bench
-  stops there with "timestep too small".
+* The host waits of section 4 are long, because OTA_P has a DC gain near 3.
 
 8 Model
 =======

@@ -17,5 +17,7 @@ tolerance. A run takes about 20 s.
 
 At ss_0C_1v71 the sequential testbench still stopped with "timestep too
 small" at a switch edge of the 1 uF, 2.5 nA run, on an inner node of the
-pedestal stack. With the transient iteration limit itl4 raised from 10 to
-100 the same run completes, so the testbench sets it.
+pedestal stack. Raising the transient iteration limit itl4 from 10 to 100 let
+that run complete alone, but not after the runs before it. Gear integration
+with itl4 at 100 completes all six runs in scratch runs at ss_0C_1v71, so the
+testbench sets both.

@@ -36,7 +36,7 @@ through d_cosim.
 The table gives the main figures of the first circuit. Every figure comes
 from the schematic (junction areas and estimated wire loads, no layout), at
 tt_27C_1v80 unless the row says otherwise, from the run named in its last
-column. The datasheet (`doc/datasheet.rst`) has all corners.
+column. The sokfoldslope datasheet, section 5, has all corners.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
