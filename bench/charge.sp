@@ -106,35 +106,20 @@ foreach cap 1n 1u
     * ---------------------------------------------------------------------
     * Fold at one current and Ccell
     * ---------------------------------------------------------------------
-    if $point = 0
-      alterparam sensor = 0
-    end
-    if $point = 1
-      alterparam sensor = 2.5n
-    end
-    if $point = 2
-      alterparam sensor = 5n
-    end
+    let sensor = 2.5n * $point
+    let down = 6u + 128u * $point
+    let stop = 4100 + 1280 * $point
+    let fall = 400u + down
+    let fallen = fall + 5n
+    set sensor = "$&sensor"
+    set down = "$&down"
+    set stop = "$&stop"
+    set fall = "$&fall"
+    set fallen = "$&fallen"
+    alterparam sensor = $sensor
     alterparam ccell = $cap
     reset
-    if $point = 0
-      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 406u $gate 406.005u 0 ]
-      let down = 6u
-      let stop = 4100
-      let sensor = 0
-    end
-    if $point = 1
-      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 534u $gate 534.005u 0 ]
-      let down = 134u
-      let stop = 5380
-      let sensor = 2.5n
-    end
-    if $point = 2
-      alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate 662u $gate 662.005u 0 ]
-      let down = 262u
-      let stop = 6660
-      let sensor = 5n
-    end
+    alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate $fall $gate $fallen 0 ]
 
     * Iref and the pass current are steady, so both come from the operating
     * point, where isns is on dump. The pass current carries the sensor
@@ -176,10 +161,10 @@ foreach cap 1n 1u
     let cint = @c.xcore.xcint1.c1[capacitance] + @c.xcore.xcint2.c1[capacitance]
     let cint = cint + @c.xcore.xcint3.c1[capacitance] + @c.xcore.xcint4.c1[capacitance]
     let held = v(vint) - v(xcore.sum)
-    let charge = cint * (held[stop] - held[first])
-    let ideal = $ipass * up - $iref * down
+    let charge = cint * (held[$stop] - held[first])
+    let ideal = $ipass * up - $iref * $down
     let residual = (charge - ideal) * 1e15
-    echo "Ccell $cap, Is $&sensor A, pass $ipass A, Iped $iped A, Iref $iref A, residual $&residual fC"
+    echo "Ccell $cap, Is $sensor A, pass $ipass A, Iped $iped A, Iref $iref A, residual $&residual fC"
 
     let magnitude = abs(residual)
     if magnitude > $worst
