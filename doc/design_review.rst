@@ -122,7 +122,7 @@ stands and the test or run that covers it.
      - serious
      - Still open. potentiostat_ac integrates the isns .noise spectrum from
        1 Hz to 10 kHz, weighted by the window train at 2.5 nA, and gives
-       1.19 LSB at tt_27C_1v80 against the potentiostat's 0.40 LSB share.
+       1.19 LSB on the schematic at tt_27C_1v80 against the potentiostat's 0.40 LSB share.
        OTA_P must be resized.
      - isns_code_noise and model_code_noise (both pending)
    * - S2
@@ -144,8 +144,8 @@ stands and the test or run that covers it.
        reads high for many seconds. The plan gave no wait for this.
      - moderate
      - potentiostat_settling steps 5 nA to zero and powers up with Ccell
-       discharged, at 100 nF and 1 uF. The pass current needs up to 101 s
-       (100 nF) and 1008 s (1 uF) at ff_70C_1v89 to come within 1 LSB. The
+       discharged, at 100 nF and 1 uF. On the schematic the pass current needs up
+       to 101 s (100 nF) and 1008 s (1 uF) at ff_70C_1v89 to come within 1 LSB. The
        datasheet gives the waits, and own rows hold the simulation to them.
      - host_wait_step_100n, host_wait_step_1u, host_wait_powerup_100n,
        host_wait_powerup_1u

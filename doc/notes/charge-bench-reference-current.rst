@@ -1,7 +1,7 @@
 Charge testbench reference current
 ==================================
 
-The first sequential charge runs gave a residual of 1.57 fC per fold at
+The first sequential charge runs on the schematic gave a residual of 1.57 fC per fold at
 tt_27C_1v80 and 6.8 fC at ff_70C_1v89, nearly the same at 0, 2.5 and 5 nA.
 The ideal charge took the pass current as the sensor source plus the
 pedestal, but the pass device also carries the 100 Gohm of the sensor model

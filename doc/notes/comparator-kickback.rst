@@ -2,7 +2,7 @@ Comparator kickback at the reset edge
 =====================================
 
 With latch input devices of W 2 um and L 0.3 um, the comparator transient
-testbench showed up to 34 mV of disturbance on inp through 10 kohm at
+testbench on the schematic showed up to 34 mV of disturbance on inp through 10 kohm at
 tt_27C_1v80 and 52 mV at ff_70C_1v89. The peak came about 3 ns after each
 rising clock edge, when the reset devices pull both inner latch nodes from vdd
 to vss and the step couples through the latch input capacitance into the

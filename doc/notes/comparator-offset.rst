@@ -1,7 +1,7 @@
 Comparator decisions under mismatch
 ===================================
 
-The comparator transient testbench run with three mismatch samples at
+The comparator transient testbench run on the schematic with three mismatch samples at
 tt_27C_1v80 fails every sample. Two samples have an input-referred offset
 between -2 mV and -5 mV, and one between +0.5 mV and +2 mV, so the 0.5 mV
 decisions cannot hold. The offset is a shift of the threshold that every fold

@@ -2,7 +2,7 @@ Comparator decisions lost at a coarse time step
 ===============================================
 
 The first latch had a strong tail (W 2 um, L 0.15 um) behind a preamplifier
-with a gain of about 4. In the comparator transient testbench at tt_27C_1v80
+with a gain of about 4. In the comparator transient testbench on the schematic at tt_27C_1v80
 with a 1 ns time step, the latch decided against the input at 0.5 mV of
 overdrive, while the same deck with a 10 ps step decided correctly. Both latch
 nodes rose together within about 2 ns, and the 2 mV difference from the

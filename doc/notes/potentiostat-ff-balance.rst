@@ -1,7 +1,7 @@
 OTA_P balance at the fast corner
 ================================
 
-potentiostat_ac fails at ff_70C_1v89. At pedestal current WE sits 132 mV above
+potentiostat_ac fails on the schematic at ff_70C_1v89. At pedestal current WE sits 132 mV above
 Vpol, the input pair is steered far from balance and the loop gain falls to
 0.46, so the loop has no crossover and the bench stops. The balanced output of
 OTA_P is vdd minus the Vsg of its PMOS load, while the pass gate needs 0.6 V plus

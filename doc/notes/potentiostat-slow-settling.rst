@@ -2,7 +2,7 @@ Potentiostat settling after a current step
 ==========================================
 
 potentiostat_settling steps the sensor from 5 nA to zero and follows the pass
-current until it is within 1 LSB (0.3 pA) of its final value. At
+current until it is within 1 LSB (0.3 pA) of its final value. On the schematic at
 tt_27C_1v80 this takes 41 s with Ccell 100 nF and 408 s with 1 uF, and at
 ff_70C_1v89 101 s and 1008 s. Only the excess pass current charges Ccell, and
 OTA_P has a DC gain near 3, so the last part of the decay has a time
