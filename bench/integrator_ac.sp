@@ -18,8 +18,10 @@ rbias   vdd ibias 100meg
 vcm     cm 0 {0.47*vdd} ac 1
 rcm     cm inp 1k
 
-* DC bias only: the inductor closes the loop at DC and opens it from 1 Hz up
-lbreak  out inn 1e12
+* DC bias only: the inductor closes the loop at DC and opens it from 1 Hz up.
+* vshift sets the output level with the inputs left at vcm.
+vshift  out shift 0
+lbreak  shift inn 1e12
 cbreak  inn 0 1
 
 * ---------------------------------------------------------------------------
@@ -38,6 +40,7 @@ op
 let vout = v(out)
 let vin  = v(inn)
 let vsup = v(vdd)
+set supply = $&vsup
 if vout < 0.2 or vout > vsup - 0.2 or abs(vout - vin) > 0.01
   echo "operating point failed"
   quit 1
@@ -73,6 +76,39 @@ let gain_db          = gain[0]
 let phase_margin_deg = 180 + phase_unity
 echo "gain_db = $&gain_db"
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* ---------------------------------------------------------------------------
+* Gain across the swing, output at vth and at vth + 0.75 V
+* ---------------------------------------------------------------------------
+
+* Each op and ac opens a new plot, so the levels and results travel in variables.
+let shift = -0.18 * $supply
+alter vshift dc = $&shift
+op
+let target = 0.29 * $supply
+if abs(v(out) - target) > 0.01 or abs(v(inn) - 0.47 * $supply) > 0.01
+  echo "operating point failed with the output at vth"
+  quit 1
+end
+ac dec 10 0.1 1
+let gain_vth_db = db(v(out)[0] / v(inp)[0])
+set gain_vth = $&gain_vth_db
+
+let shift = -0.18 * $supply + 0.75
+alter vshift dc = $&shift
+op
+let target = 0.29 * $supply + 0.75
+if abs(v(out) - target) > 0.01 or abs(v(inn) - 0.47 * $supply) > 0.01
+  echo "operating point failed with the output at vth + 0.75 V"
+  quit 1
+end
+ac dec 10 0.1 1
+let gain_top_db = db(v(out)[0] / v(inp)[0])
+let gain_vth_db = $gain_vth
+let swing_gain_db = min(gain_vth_db, gain_top_db)
+echo "gain_vth_db = $&gain_vth_db"
+echo "gain_top_db = $&gain_top_db"
+echo "swing_gain_db = $&swing_gain_db"
 .endc
 
 .end
