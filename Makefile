@@ -14,9 +14,9 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling clean
+.PHONY: all rtl unit sim test settling layout layout-picture clean
 
-all: rtl
+all: rtl layout
 
 # ---------------------------------------------------------------------------
 # d_cosim models of the fold sequencer
@@ -33,6 +33,23 @@ $(BUILD)/rtl/fold_sequencer_short.vvp: $(RTL)
 $(BUILD)/rtl/fold_sequencer_full.vvp: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s fold_sequencer_cosim -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+
+MAGIC          ?= magic
+MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout: $(BUILD)/layout/core.gds
+
+$(BUILD)/layout/core.gds: layout/core.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+
+# Picture for the datasheet; the PNG is committed, the GDS is not.
+layout-picture: $(BUILD)/layout/core.gds
+	$(KLAYOUT_PYTHON) layout/core_png.py $< doc/core_layout.png
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

@@ -27,13 +27,4 @@ xrsin   sum   rst   mid   pw  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244
 xrsmid  vcm   rst_b mid   vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds the inner device at zero Vds
 xdummy  sum   rst_b sum   pw  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half of xrsin: takes back its channel charge
 
-* ---------------------------------------------------------------------------
-* Wiring
-* ---------------------------------------------------------------------------
-
-cw_sum  sum   vss 2f $ wire estimate
-cw_mid  mid   vss 1f $ wire estimate
-cw_isns isns  vss 2f $ wire estimate
-cw_iref iref  vss 2f $ wire estimate
-
 .ends bridge

@@ -25,15 +25,9 @@ xcint4  sum bot sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ unit of the square 
 * ---------------------------------------------------------------------------
 
 xrfilt  vcm vcmf vss sky130_fd_pr__res_high_po w=0.35 l=530 $ 500 kohm: 1 us with the filter capacitor
-xcfilt  vcmf vss sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47  $ 2 pF: kT/C near 45 uV
-
-* ---------------------------------------------------------------------------
-* Wiring
-* ---------------------------------------------------------------------------
-
-cw_out  out  vss 5f $ wire estimate
-cw_bot  bot  vss 5f $ wire estimate
-cw_sum  sum  vss 3f $ wire estimate
-cw_vcmf vcmf vss 2f $ wire estimate
+xcfilt1 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 2 pF in four units: kT/C near 45 uV
+xcfilt2 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ unit of the filter array
+xcfilt3 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ unit of the filter array
+xcfilt4 vcmf vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ unit of the filter array
 
 .ends core

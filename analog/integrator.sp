@@ -49,13 +49,4 @@ xploado otop  mirr  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=4 ad=4.64 as=4
 xpcasm  mirr  vbpc  mtop  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ wide: small Vdsat, out up to vth + 0.75 V
 xpcaso  out   vbpc  otop  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ matched to xpcasm
 
-* ---------------------------------------------------------------------------
-* Wiring
-* ---------------------------------------------------------------------------
-
-cw_out   out   vss 5f   $ wire estimate
-cw_foldm foldm vss 3f   $ wire estimate
-cw_foldo foldo vss 3f   $ wire estimate
-cw_mirr  mirr  vss 3f   $ wire estimate
-
 .ends integrator
