@@ -18,7 +18,7 @@ tech unlock *
 
 set track_pitch 0.8
 set track_width 0.4
-set spine_pitch 0.8
+set spine_pitch 0.6
 set spine_width 0.3
 set stub_width  0.2
 set device_gap  0.8
@@ -283,9 +283,11 @@ proc capacitor_array {} {
 set cap_int    [capacitor_array]
 set cap_filter [capacitor_array]
 
+# One snaked device, so that the extraction has no inner nodes whose
+# couplings (0.3 fF across 50 kohm segments) stopped the charge testbench.
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 probe l 53 nx 10 \
-    guard 1 viagb 100
+    snake 1 guard 1 viagb 100
 set res_def [instance list celldef probe]
 select cell probe
 delete
@@ -319,27 +321,40 @@ for {set r 0} {$r <= $nrows} {incr r} {
     lappend diff_nets [lsort -unique $diffs]
 }
 
-# Rows and channels from the top down: track y for every net of a channel.
+# Rows and channels from the top down. Every pair of neighbouring signal
+# tracks gets a vss track between them, because the coupling between long
+# parallel tracks (isns and the reset middle node had 4.2 fF) stopped the
+# charge testbench.
+proc rail {net} {
+    return [expr {$net eq "vss" || $net eq "vdd"}]
+}
+
 set y [expr {0.0}]
 set row_y {}
 set gate_track {}
 set diff_track {}
+set shield_track {}
 for {set r 0} {$r <= $nrows} {incr r} {
-    set tracks [dict create]
-    set diffs [lindex $diff_nets $r]
-    set gates [lindex $gate_nets $r]
+    set order {}
+    foreach net [lindex $diff_nets $r] {lappend order diff $net}
+    foreach net [lindex $gate_nets $r] {lappend order gate $net}
+    set diffs [dict create]
+    set gates [dict create]
+    set shields {}
+    set previous vss
     set y [expr {$y - $channel_gap}]
-    foreach net $diffs {
-        dict set tracks $net $y
+    foreach {part net} $order {
+        if {![rail $net] && ![rail $previous]} {
+            lappend shields $y
+            set y [expr {$y - $track_pitch}]
+        }
+        if {$part eq "diff"} {dict set diffs $net $y} else {dict set gates $net $y}
+        set previous $net
         set y [expr {$y - $track_pitch}]
     }
-    lappend diff_track $tracks
-    set tracks [dict create]
-    foreach net $gates {
-        dict set tracks $net $y
-        set y [expr {$y - $track_pitch}]
-    }
-    lappend gate_track $tracks
+    lappend diff_track $diffs
+    lappend gate_track $gates
+    lappend shield_track $shields
     set y [expr {$y + $track_pitch - $channel_gap}]
     if {$r < $nrows} {
         set y [expr {$y - [lindex $row_top $r]}]
@@ -433,38 +448,26 @@ proc capacitor_place {entry x y top_net bottom_net} {
 set x [capacitor_place $cap_int [expr {$passive_x + 2.0}] $passive_y sum bot]
 set x [capacitor_place $cap_filter [expr {$x + 4.0}] $passive_y vcmf vss]
 
-# 500 kohm as ten 53 um segments in series
+# 500 kohm as ten 53 um runs of one snaked device. The generator leaves its
+# two ends without metal, so they get the contacts and metal1 of an unsnaked
+# head.
 lassign [extent $res_layers] x1 y1 x2 y2
 set rx [expr {$x + 3.0 - $x1}]
 set ry [expr {$passive_y - $y1}]
 place $res_def $rx $ry
-set heads {}
+set ends [lsort -real -index 0 [dict get $res_layers xpolycontact]]
+foreach end $ends net {vcm vcmf} {
+    lassign $end ex1 ey1 ex2 ey2
+    set ex1 [expr {$rx + $ex1}]; set ex2 [expr {$rx + $ex2}]
+    set ey1 [expr {$ry + $ey1}]; set ey2 [expr {$ry + $ey2}]
+    rect metal1 [expr {$ex1 + 0.05}] [expr {$ey1 + 0.025}] [expr {$ex2 - 0.05}] [expr {$ey2 - 0.025}]
+    rect viali  [expr {$ex1 + 0.08}] [expr {$ey1 + 0.085}] [expr {$ex2 - 0.08}] [expr {$ey2 - 0.085}]
+    lassign [centre [list $ex1 $ey1 $ex2 $ey2]] px py
+    via1_at $px $py
+    lappend pins [list $net $px $py $nrows none]
+}
 set ring {}
-foreach r [dict get $res_layers viali] {
-    if {[touches_any $r [dict get $res_layers xpolycontact]]} {
-        lappend heads $r
-    } else {
-        lappend ring $r
-    }
-}
-set top_heads    {}
-set bottom_heads {}
-foreach r $heads {
-    if {[lindex $r 1] > 0} {lappend top_heads $r} else {lappend bottom_heads $r}
-}
-set top_heads    [lsort -real -index 0 $top_heads]
-set bottom_heads [lsort -real -index 0 $bottom_heads]
-for {set i 0} {$i < 9} {incr i} {
-    if {$i % 2 == 0} {set list $top_heads} else {set list $bottom_heads}
-    lassign [lindex $list $i] ax1 ay1 ax2 ay2
-    lassign [lindex $list [expr {$i + 1}]] bx1 by1 bx2 by2
-    rect metal1 [expr {$rx + $ax1}] [expr {$ry + $ay1}] [expr {$rx + $bx2}] [expr {$ry + $ay2}]
-}
-foreach {index net} {0 vcm end vcmf} {
-    lassign [centre [lindex $bottom_heads $index]] px py
-    via1_at [expr {$rx + $px}] [expr {$ry + $py}]
-    lappend pins [list $net [expr {$rx + $px}] [expr {$ry + $py}] $nrows none]
-}
+foreach r [dict get $res_layers viali] {lappend ring $r}
 set ring [lindex [lsort -real -index 1 $ring] 0]
 set px [expr {$rx + [ring_x $res_layers]}]
 set py [expr {$ry + [lindex [centre $ring] 1]}]
@@ -476,8 +479,11 @@ lappend pins [list vss $px $py $nrows none]
 # ---------------------------------------------------------------------------
 
 set track_end [dict create]
+set channel_x2 {}
+for {set r 0} {$r <= $nrows} {incr r} {lappend channel_x2 0.0}
 foreach pin $pins {
     lassign $pin net px py channel kind
+    lset channel_x2 $channel [expr {max([lindex $channel_x2 $channel], $px + 0.3)}]
     if {$kind eq "gate"} {
         set ty [dict get [lindex $gate_track $channel] $net]
         via1_gate_at $px $py
@@ -502,37 +508,81 @@ foreach pin $pins {
 }
 
 # ---------------------------------------------------------------------------
-# Spines on metal2 left of the rows, one a net, with the port labels
+# Spines on metal2 left of the rows, one a net with a vss spine between
+# signal spines, and the port labels
 # ---------------------------------------------------------------------------
 
 set nets {}
 dict for {key value} $track_end {lappend nets [lindex $value 0]}
 set nets [lsort -unique $nets]
 set spine_x [dict create]
-set index 0
+set shield_x {}
+set x [expr {-2.0 - $isolated_margin}]
+dict set spine_x vss $x
+set previous vss
 foreach net $nets {
-    dict set spine_x $net [expr {-2.0 - $isolated_margin - $index * $spine_pitch}]
-    incr index
+    if {$net eq "vss"} {continue}
+    if {![rail $net] && ![rail $previous]} {
+        set x [expr {$x - $spine_pitch}]
+        lappend shield_x $x
+    }
+    set x [expr {$x - $spine_pitch}]
+    dict set spine_x $net $x
+    set previous $net
 }
+set left_x [expr {$x - 1.0}]
 
 set spine_low  [dict create]
 set spine_high [dict create]
+set lowest 1e9
+set highest -1e9
 dict for {key value} $track_end {
     lassign $key channel ty
     lassign $value net px
     set sx [dict get $spine_x $net]
+    set x2 [expr {$px + 0.3}]
+    if {$net eq "vss"} {
+        set sx $left_x
+        set x2 [lindex $channel_x2 $channel]
+        foreach shield $shield_x {via2_at $shield $ty}
+        via2_at [dict get $spine_x vss] $ty
+    } else {
+        via2_at $sx $ty
+    }
     rect metal3 [expr {$sx - 0.2}] [expr {$ty - $track_width / 2}] \
-                [expr {$px + 0.3}] [expr {$ty + $track_width / 2}]
-    via2_at $sx $ty
+                $x2 [expr {$ty + $track_width / 2}]
     if {![dict exists $spine_low $net] || $ty < [dict get $spine_low $net]} {dict set spine_low $net $ty}
     if {![dict exists $spine_high $net] || $ty > [dict get $spine_high $net]} {dict set spine_high $net $ty}
+    set lowest  [expr {min($lowest, $ty)}]
+    set highest [expr {max($highest, $ty)}]
+}
+
+# shield tracks, tied to every vss spine that they cross
+for {set r 0} {$r <= $nrows} {incr r} {
+    foreach ty [lindex $shield_track $r] {
+        rect metal3 [expr {$left_x - 0.2}] [expr {$ty - $track_width / 2}] \
+                    [lindex $channel_x2 $r] [expr {$ty + $track_width / 2}]
+        foreach shield $shield_x {via2_at $shield $ty}
+        via2_at [dict get $spine_x vss] $ty
+        set lowest  [expr {min($lowest, $ty)}]
+        set highest [expr {max($highest, $ty)}]
+    }
+}
+foreach shield $shield_x {
+    rect metal2 [expr {$shield - $spine_width / 2}] [expr {$lowest - 0.5}] \
+                [expr {$shield + $spine_width / 2}] [expr {$highest + 0.5}]
 }
 
 set ports {isns iref dump vcm out bot up up_b dn dn_b rst rst_b ibias vdd vss}
 foreach net $nets {
     set sx [dict get $spine_x $net]
-    set low  [expr {[dict get $spine_low $net] - 0.5}]
-    set high [expr {[dict get $spine_high $net] + 1.5}]
+    if {$net eq "vss"} {
+        set low  [expr {$lowest - 0.5}]
+        set high [expr {$highest + 1.5}]
+    } else {
+        set low  [expr {[dict get $spine_low $net] - 0.5}]
+        set high [expr {[dict get $spine_high $net] + 1.5}]
+    }
     rect metal2 [expr {$sx - $spine_width / 2}] $low [expr {$sx + $spine_width / 2}] $high
     box [grid [expr {$sx - $spine_width / 2}]]um [grid [expr {$high - 1.0}]]um \
         [grid [expr {$sx + $spine_width / 2}]]um [grid $high]um
