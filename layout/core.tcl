@@ -283,8 +283,8 @@ proc capacitor_array {} {
 set cap_int    [capacitor_array]
 set cap_filter [capacitor_array]
 
-# One snaked device, so that the extraction has no inner nodes whose
-# couplings (0.3 fF across 50 kohm segments) stopped the charge testbench.
+# One snaked device, so that the extraction has no inner nodes coupled by
+# 0.3 fF across 50 kohm segments, which upset the charge transient.
 box 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 probe l 53 nx 10 \
     snake 1 guard 1 viagb 100
@@ -322,9 +322,8 @@ for {set r 0} {$r <= $nrows} {incr r} {
 }
 
 # Rows and channels from the top down. Every pair of neighbouring signal
-# tracks gets a vss track between them, because the coupling between long
-# parallel tracks (isns and the reset middle node had 4.2 fF) stopped the
-# charge testbench.
+# tracks gets a vss track between them, because long parallel tracks coupled
+# isns to the reset middle node by 4.2 fF.
 proc rail {net} {
     return [expr {$net eq "vss" || $net eq "vdd"}]
 }
