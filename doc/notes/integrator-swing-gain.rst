@@ -18,9 +18,11 @@ load now has 0.25 V across it against a Vdsat of 0.13 V, and the NMOS
 cascode 0.20 V at vth.
 
 integrator_ac prints gain_vth_db, gain_top_db and their minimum
-swing_gain_db, held to 60 dB at every corner. Figures from the schematic
-(`signoff sim signoff/sokfoldslope.toml integrator_ac --corner CORNER`, and
-the crossing from a scratch configuration that adds it):
+swing_gain_db, held to 60 dB at every corner. The first table was taken on
+the schematic with the integrator alone, driven at its non-inverting input
+(`signoff sim signoff/sokfoldslope.toml integrator_ac --corner CORNER` before
+the core was drawn, and the crossing from a scratch configuration that adds
+it):
 
 ================  ==========  ==========  =========
 Corner            at vth      at top      gain_db
@@ -29,4 +31,17 @@ tt_27C_1v80       64.9 dB     66.6 dB     67.9 dB
 ss_0C_1v71        63.8 dB     64.0 dB     66.7 dB
 ff_70C_1v89       65.7 dB     68.6 dB     69.1 dB
 ff, 70 C, 1.71 V  63.4 dB     63.2 dB     68.3 dB
+================  ==========  ==========  =========
+
+The testbench now drives the extracted core through S3 and takes the gain
+from sum to out. The second table is from the same commands on the
+extracted core:
+
+================  ==========  ==========  =========
+Corner            at vth      at top      gain_db
+================  ==========  ==========  =========
+tt_27C_1v80       65.8 dB     67.9 dB     69.9 dB
+ss_0C_1v71        65.4 dB     65.8 dB     69.6 dB
+ff_70C_1v89       65.7 dB     69.0 dB     70.2 dB
+ff, 70 C, 1.71 V  63.2 dB     61.7 dB     69.2 dB
 ================  ==========  ==========  =========
