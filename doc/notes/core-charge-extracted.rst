@@ -40,13 +40,28 @@ through every fold.
 The testbench also reads the integrating capacitance by the names of the
 schematic's capacitors, which the extracted netlist does not have. The
 extracted netlist adds 100 fF between sum and bot (plate edges and the
-straps above the array) to the four units. With both changes made in a
-copy of the run deck, and the residuals recomputed with the 100 fF added
-to the capacitance of the known-charge units, the residual charge at
-tt_27C_1v80 is -0.071, -0.042 and -0.008 fC at 0, 2.5 and 5 nA (both
-Ccell values), a spread of 0.062 fC. Without the 100 fF the same run
-reads 0.04 to 0.75 fC, because the net charge of a fold (up to 16 fC) is
-then scaled by a capacitance 5 % low. These are estimates from a copy of
-the testbench and not the testbench's own figure, which cannot be taken on
-the extracted core until the testbench reads the capacitance of the
-extracted core and its pedestal ammeter no longer stops the run.
+straps above the array) to the four units. A copy of the run deck was made
+at each corner with the pedestal measured across 1 ohm and the capacitance
+taken from the known-charge units. Because the net charge of a fold (up to
+28 fC) is scaled by that capacitance, the residuals were then recomputed
+with the integrating capacitance of the extracted core itself. At
+tt_27C_1v80 the 100 fF was added to the four units. At ss_0C_1v71 and
+ff_70C_1v89 the capacitance was taken from the up-ramps of held (vint
+minus sum) at 0 and 5 nA, 2.357 pF and 1.859 pF, which agree with the
+units plus 100 fF within 0.05 %. The residuals were the same for both
+Ccell values. The table gives the recomputed figures:
+
+=============  ==========  ==========  ==========  ==========
+Corner         0 nA        2.5 nA      5 nA        spread
+=============  ==========  ==========  ==========  ==========
+tt_27C_1v80    -0.071 fC   -0.042 fC   -0.008 fC   0.062 fC
+ss_0C_1v71     -0.073 fC   -0.054 fC   -0.025 fC   0.048 fC
+ff_70C_1v89    +0.047 fC   +0.081 fC   +0.143 fC   0.096 fC
+=============  ==========  ==========  ==========  ==========
+
+These are estimates from copies of the testbench, not the testbench's own
+figures. The spread at ff_70C_1v89 leaves 4 aC to the limit of the
+specification, and no correction of this kind is exact to better than a few
+aC. The testbench's own figures cannot be taken on the extracted core until
+it reads the capacitance of the extracted core and its pedestal ammeter no
+longer stops the run.
