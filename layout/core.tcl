@@ -361,16 +361,15 @@ for {set r 0} {$r <= $nrows} {incr r} {
         set y [expr {$y + [lindex $row_bottom $r]}]
     }
 }
-set bottom_y $y
 
 # ---------------------------------------------------------------------------
 # Placement and pins
 # ---------------------------------------------------------------------------
 
-# pin: net x y channel kind; gate pins and passives reach down to their
-# track, diffusions, rings and wells reach up
+# pin: net x y channel kind. Gates rise to the channel above their row;
+# diffusions, rings and wells fall to the channel below. The passives rise
+# from the last channel.
 set pins {}
-set row_x1 {}
 set row_x2 {}
 for {set r 0} {$r < $nrows} {incr r} {
     set x 0.0
@@ -387,7 +386,6 @@ for {set r 0} {$r < $nrows} {incr r} {
         }
         set x [expr {$x + ($x2 - $x1) + $device_gap}]
     }
-    lappend row_x1 0.0
     lappend row_x2 [expr {$x - $device_gap}]
 }
 
@@ -465,9 +463,7 @@ foreach end $ends net {vcm vcmf} {
     via1_at $px $py
     lappend pins [list $net $px $py $nrows none]
 }
-set ring {}
-foreach r [dict get $res_layers viali] {lappend ring $r}
-set ring [lindex [lsort -real -index 1 $ring] 0]
+set ring [lindex [lsort -real -index 1 [dict get $res_layers viali]] 0]
 set px [expr {$rx + [ring_x $res_layers]}]
 set py [expr {$ry + [lindex [centre $ring] 1]}]
 via1_gate_at $px $py
