@@ -62,7 +62,7 @@ unit:
 sim: rtl
 	signoff sim signoff/sokfoldslope.toml frame --corner $(CORNER) --at isens=$(ISENS)
 
-test: rtl unit
+test: rtl layout unit
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
