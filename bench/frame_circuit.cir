@@ -73,18 +73,29 @@ rcount15 count15 0 1meg
 * Run and figures
 * ---------------------------------------------------------------------------
 
-.save v(we) v(vdd) v(vdd_source) v(up) v(dn) v(rst) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
+.save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 .save @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * No separate op: a d_cosim instance does not survive a second analysis, so
 * the operating point is checked at the first point of the transient.
+* The transient ends at the first clock fall after done rises, at least a
+* clock after the last count edge, or as soon as WE leaves Vpol by 0.1 V.
+* 460 us only bounds a conversion that never ends.
+stop when v(done) > 0.8 when v(clk) < 0.9
+stop when v(we) > 0.7
+stop when v(we) < 0.5
 tran 20n 460u
 
 let we_op = v(we)[0]
 if abs(we_op - 0.6) gt 0.1
   echo "frame error: operating point has WE at $&we_op V"
+  quit 1
+end
+let we_last = v(we)[length(time) - 1]
+if abs(we_last - 0.6) gt 0.1
+  echo "frame error: WE left Vpol during the frame, at $&we_last V"
   quit 1
 end
 if abs(v(xdut.vint)[0] - v(xdut.vcm)[0]) gt 0.05
@@ -122,7 +133,7 @@ let count = count + 16384 * (v(count14)[last] gt 0.8)
 let count = count + 32768 * (v(count15)[last] gt 0.8)
 echo "count = $&count"
 
-meas tran up_time integ v(up) from=0 to=460u
+meas tran up_time integ v(up) from=0 to=$&t_done
 meas tran supply_level max v(vdd_source)
 let up_clocks = up_time / supply_level / 1u
 echo "up_clocks = $&up_clocks"

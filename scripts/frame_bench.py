@@ -8,15 +8,17 @@ d_cosim runs one Icarus instance in an ngspice process and does not survive
 reset, so the zero-current frame and the frame at the sensor current run as
 two ngspice processes on the same header and netlist. Each starts from its
 own operating point, so no current step has to settle inside the frame.
+The two processes run at the same time.
 """
 
 import os
 import pathlib
 import subprocess
 import sys
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from frame_math import FrameError, check_count, frame_figures, read_figures  # noqa: E402
+from frame_math import FrameError, check_log, combine_runs, read_figures  # noqa: E402
 
 # Same settings as the sign-off tool's own runs.
 SPICEINIT = """set num_threads=1
@@ -29,9 +31,10 @@ set ngbehavior=hsa
 RUN_FIGURES = ("count", "up_clocks", "iref_na", "supply_ua", "we_drift_mv",
                "residue_mv")
 
-# A transient that started from a failed operating point prints these.
-OPERATING_POINT_FAILURES = ("Transient op started", "gmin stepping failed",
-                            "source stepping failed", "no convergence")
+PRINTED = (("count_zero", "{}"), ("count_signal", "{}"), ("ideal_lsb", "{:.4f}"),
+           ("error_lsb", "{:.4f}"), ("gain_error_pct", "{:.4f}"),
+           ("iref_na", "{:.5f}"), ("supply_ua", "{:.3f}"),
+           ("we_drift_mv", "{:.4f}"))
 
 
 def build_deck(root, header, netlist, sensor_current):
@@ -50,24 +53,40 @@ def build_deck(root, header, netlist, sensor_current):
     ])
 
 
-def run_frame(root, folder, header, netlist, sensor_current):
+def start_frame(root, folder, header, netlist, sensor_current):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "frame.sp"
     deck.write_text(build_deck(root, header, netlist, sensor_current))
     with open(folder / "frame.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder,
+        return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "frame.log").read_text(errors="replace")
-    if result.returncode != 0:
-        raise FrameError(f"ngspice exited with {result.returncode} in {folder}")
-    for marker in OPERATING_POINT_FAILURES:
-        if marker in text:
-            raise FrameError(f"operating point failed in {folder}: {marker}")
-    for line in text.splitlines():
-        if "meas" in line and "failed" in line:
-            raise FrameError(f"a measure failed in {folder}: {line.strip()}")
-    return read_figures(text, RUN_FIGURES)
+
+
+def run_frames(root, folder, header, netlist, currents):
+    """Run one frame a current at the same time and return their figures.
+
+    A run that fails ends the others, so that a broken frame does not hold
+    the bench for the length of a good one.
+    """
+    processes = {name: start_frame(root, folder / name, header, netlist, current)
+                 for name, current in currents.items()}
+    figures = {}
+    try:
+        while len(figures) < len(processes):
+            for name, process in processes.items():
+                if name in figures or process.poll() is None:
+                    continue
+                text = (folder / name / "frame.log").read_text(errors="replace")
+                check_log(text, process.returncode, folder / name)
+                figures[name] = read_figures(text, RUN_FIGURES)
+            time.sleep(0.5)
+    finally:
+        for process in processes.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+    return figures
 
 
 def main():
@@ -77,25 +96,11 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     sensor_current = float(os.environ["SIGNOFF_ISENS"])
 
-    zero = run_frame(root, folder / "zero", header, netlist, 0.0)
-    signal = run_frame(root, folder / "signal", header, netlist, sensor_current)
-
-    up_clocks = round(signal["up_clocks"])
-    for run in (zero, signal):
-        if abs(run["up_clocks"] - up_clocks) > 0.05:
-            raise FrameError(f"up-time of {run['up_clocks']} clocks is not "
-                             f"{up_clocks} whole clocks")
-    figures = frame_figures(signal["count"], zero["count"], sensor_current,
-                            signal["iref_na"] * 1e-9, up_clocks)
-
-    print(f"count_zero = {check_count(zero['count'])}")
-    print(f"count_signal = {check_count(signal['count'])}")
-    print(f"ideal_lsb = {figures['ideal']:.4f}")
-    print(f"error_lsb = {figures['error_lsb']:.4f}")
-    print(f"gain_error_pct = {figures['gain_error_pct']:.4f}")
-    print(f"iref_na = {signal['iref_na']:.5f}")
-    print(f"supply_ua = {max(zero['supply_ua'], signal['supply_ua']):.3f}")
-    print(f"we_drift_mv = {max(abs(zero['we_drift_mv']), abs(signal['we_drift_mv'])):.4f}")
+    runs = run_frames(root, folder, header, netlist,
+                      {"zero": 0.0, "signal": sensor_current})
+    figures = combine_runs(runs["zero"], runs["signal"], sensor_current)
+    for name, form in PRINTED:
+        print(f"{name} = {form.format(figures[name])}")
 
 
 if __name__ == "__main__":

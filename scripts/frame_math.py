@@ -18,6 +18,10 @@ import re
 REFERENCE_NOMINAL = 5e-9
 COUNT_MAX = 65535
 
+# A transient that started from a failed operating point prints these.
+OPERATING_POINT_FAILURES = ("Transient op started", "gmin stepping failed",
+                            "source stepping failed", "no convergence")
+
 _FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -79,4 +83,41 @@ def frame_figures(count_signal, count_zero, sensor_current, reference_current,
         "ideal": ideal,
         "error_lsb": code - ideal,
         "gain_error_pct": 100.0 * (code / nominal - 1.0),
+    }
+
+
+def check_log(text, returncode, where):
+    """Raise FrameError unless an ngspice frame run ended cleanly."""
+    if returncode != 0:
+        raise FrameError(f"ngspice exited with {returncode} in {where}")
+    for marker in OPERATING_POINT_FAILURES:
+        if marker in text:
+            raise FrameError(f"operating point failed in {where}: {marker}")
+    for line in text.splitlines():
+        if "meas" in line and "failed" in line:
+            raise FrameError(f"a measure failed in {where}: {line.strip()}")
+
+
+def combine_runs(zero, signal, sensor_current):
+    """Printed figures of a short frame from its zero and signal runs.
+
+    Both runs must have the same whole number of up-clocks. Supply current
+    and WE drift are the worse of the two runs.
+    """
+    up_clocks = round(signal["up_clocks"])
+    for run in (zero, signal):
+        if abs(run["up_clocks"] - up_clocks) > 0.05:
+            raise FrameError(f"up-time of {run['up_clocks']} clocks is not "
+                             f"{up_clocks} whole clocks")
+    figures = frame_figures(signal["count"], zero["count"], sensor_current,
+                            signal["iref_na"] * 1e-9, up_clocks)
+    return {
+        "count_zero": check_count(zero["count"]),
+        "count_signal": check_count(signal["count"]),
+        "ideal_lsb": figures["ideal"],
+        "error_lsb": figures["error_lsb"],
+        "gain_error_pct": figures["gain_error_pct"],
+        "iref_na": signal["iref_na"],
+        "supply_ua": max(zero["supply_ua"], signal["supply_ua"]),
+        "we_drift_mv": max(abs(zero["we_drift_mv"]), abs(signal["we_drift_mv"])),
     }

@@ -8,7 +8,8 @@ import sys
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
-from frame_math import FrameError, frame_figures, read_figures  # noqa: E402
+from frame_math import (FrameError, check_log, combine_runs, frame_figures,  # noqa: E402
+                        read_figures)
 
 
 # known answer
@@ -65,3 +66,81 @@ def test_reads_figures_among_other_lines():
     text = "Circuit: frame\ncount = 107\n  iref_na = 4.98e+00\nNote: done\n"
     assert read_figures(text, ("count", "iref_na")) == {"count": 107.0,
                                                        "iref_na": 4.98}
+
+
+# run logs
+CLEAN_LOG = """1 : condition met: stop  when v(done) > 0.8 when v(clk) < 0.9
+tran simulation interrupted
+count = 108
+"""
+
+
+def test_clean_log_passes():
+    check_log(CLEAN_LOG, 0, "zero")
+
+
+def test_exit_status_fails():
+    with pytest.raises(FrameError, match="exited with 1"):
+        check_log(CLEAN_LOG, 1, "zero")
+
+
+def test_failed_operating_point_fails():
+    with pytest.raises(FrameError, match="operating point failed"):
+        check_log("Warning: Transient op started\n" + CLEAN_LOG, 0, "signal")
+
+
+def test_failed_measure_fails():
+    with pytest.raises(FrameError, match="measure failed"):
+        check_log(CLEAN_LOG + "meas tran t_done failed!\n", 0, "signal")
+
+
+# two runs to figures
+def run(count, up_clocks=128.0, supply_ua=27.5, we_drift_mv=0.0):
+    return {"count": count, "up_clocks": up_clocks, "iref_na": 4.9,
+            "supply_ua": supply_ua, "we_drift_mv": we_drift_mv,
+            "residue_mv": -1.0}
+
+
+def test_runs_known_answer():
+    figures = combine_runs(run(3), run(108, up_clocks=128.01), 4e-9)
+    assert figures["count_zero"] == 3
+    assert figures["count_signal"] == 108
+    assert figures["ideal_lsb"] == pytest.approx(104.489796, abs=1e-6)
+    assert figures["error_lsb"] == pytest.approx(0.510204, abs=1e-6)
+    assert figures["iref_na"] == 4.9
+
+
+def test_swapped_runs_change_the_sign():
+    figures = combine_runs(run(108), run(3), 4e-9)
+    assert figures["error_lsb"] == pytest.approx(-105 - 104.489796, abs=1e-6)
+
+
+def test_worst_supply_in_both_orders():
+    assert combine_runs(run(3, supply_ua=27.9), run(108, supply_ua=27.1),
+                        4e-9)["supply_ua"] == 27.9
+    assert combine_runs(run(3, supply_ua=27.1), run(108, supply_ua=27.9),
+                        4e-9)["supply_ua"] == 27.9
+
+
+def test_worst_drift_in_both_orders():
+    assert combine_runs(run(3, we_drift_mv=-0.3), run(108, we_drift_mv=0.1),
+                        4e-9)["we_drift_mv"] == pytest.approx(0.3)
+    assert combine_runs(run(3, we_drift_mv=0.1), run(108, we_drift_mv=-0.3),
+                        4e-9)["we_drift_mv"] == pytest.approx(0.3)
+
+
+def test_unequal_up_time_fails():
+    with pytest.raises(FrameError, match="whole clocks"):
+        combine_runs(run(3, up_clocks=127.0), run(108), 4e-9)
+
+
+def test_partial_up_clock_fails():
+    with pytest.raises(FrameError, match="whole clocks"):
+        combine_runs(run(3, up_clocks=127.5), run(108, up_clocks=127.5), 4e-9)
+
+
+def test_missing_run_figure_fails():
+    zero = run(3)
+    del zero["supply_ua"]
+    with pytest.raises(KeyError):
+        combine_runs(zero, run(108), 4e-9)
