@@ -39,106 +39,113 @@ xbscale  scale_i 0 0 vdd vdd scale   sky130_fd_sc_hd__buf_1
 xiscale  scale_i 0 0 vdd vdd scale_b sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------------------
-* Cores at hold, one for each vint
+* Converter path: reference, potentiostat and sensor
 * ---------------------------------------------------------------------------
 
-.subckt holdcore vint hold hold_b vdd
-vcm    cm    0    {0.47*vdd}
-rcm    cm    vcm  50k
-vdump  dmp   0    {0.47*vdd}
-rdump  dmp   dump 50k
-ibias  vdd   ib   1u
-rbias  vdd   ib   100meg
-isns   isns  0    5n
-rsns   isns  0    100g
-csns   isns  0    50f
-iref   vdd   iref 5n
-rref   vdd   iref 100g
-cref   iref  0    50f
-xcore  isns iref dump vcm vint vint hold hold_b hold hold_b hold hold_b ib vdd 0 core
-.ends holdcore
+.subckt holdpath pass iref dump vcm ib_int vdd
+ibias    ibias  0      1u
+rbias    ibias  0      100meg
+xref     ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
 
-xhold1   vint1 hold hold_b vdd holdcore
-xhold2   vint2 hold hold_b vdd holdcore
-xhold3   vint3 hold hold_b vdd holdcore
-xhold4   vint4 hold hold_b vdd holdcore
-xhold5   vint5 hold hold_b vdd holdcore
+* comparator bias load
+xlcmp    ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sensor model at full scale and Vpol through 1 kohm
+vpolsrc  vpol_s 0      0.6
+rpol     vpol_s vpol   1k
+isensor  we     0      5n
+ccell    we     0      100n
+rcell    we     0      100g
+xpot     vpol we pass ib_pot vdd 0 potentiostat
+
+* wiring of the analog top
+cw_pass  pass   0      15f
+cw_iref  iref   0      15f
+cw_vth   vth    0      10f
+cw_vcm   vcm    0      10f
+cw_dump  dump   0      10f
+.ends holdpath
+
+* ---------------------------------------------------------------------------
+* Core at hold
+* ---------------------------------------------------------------------------
+
+xpath    isns iref dump vcm ib vdd holdpath
+xcore    isns iref dump vcm vint vint hold hold_b hold hold_b hold hold_b ib vdd 0 core
 
 * ---------------------------------------------------------------------------
 * Scale check: 10 pA drawn out of sum through S3
 * ---------------------------------------------------------------------------
 
-vcm_s    cm_s    0 {0.47*vdd}
-rcm_s    cm_s    vcm_s  50k
-vdump_s  dmp_s   0 {0.47*vdd}
-rdump_s  dmp_s   dump_s 50k
-ibias_s  vdd     ib_s   1u
-rbias_s  vdd     ib_s   100meg
+* The pass current of this path goes to vdd and the known source takes its
+* place on isns.
+xpath_s  vdd iref_s dump_s vcm_s ib_s vdd holdpath
 iknown   isns_s  0      10p
-csns_s   isns_s  0      50f
-iref_s   vdd     iref_s 5n
-rref_s   vdd     iref_s 100g
-cref_s   iref_s  0      50f
+csns_s   isns_s  0      15f
 xcore_s  isns_s iref_s dump_s vcm_s vint_s vint_s scale scale_b hold hold_b hold hold_b ib_s vdd 0 core
 
 * ---------------------------------------------------------------------------
-* Starting point: vint at each level, sum at vcm
+* Starting point: vint at the level, sum at vcm (8/17 of vdd)
 * ---------------------------------------------------------------------------
 
-.ic v(vint1)=0.5 v(vint2)=0.7 v(vint3)=0.9 v(vint4)=1.1 v(vint5)=1.3 v(vint_s)=0.9
-.ic v(xhold1.xcore.sum)={0.47*vdd} v(xhold2.xcore.sum)={0.47*vdd} v(xhold3.xcore.sum)={0.47*vdd}
-.ic v(xhold4.xcore.sum)={0.47*vdd} v(xhold5.xcore.sum)={0.47*vdd} v(xcore_s.sum)={0.47*vdd}
+.param level = 0.5
+.ic v(vint)={level} v(xcore.sum)={8/17*vdd} v(vint_s)=0.9 v(xcore_s.sum)={8/17*vdd}
 
 .control
-save vint1 vint2 vint3 vint4 vint5 vint_s xhold1.xcore.sum xhold5.xcore.sum xcore_s.sum vdio_hi#branch vdio_lo#branch
-tran 0.5u 260u
-
-* diode check
-let dio_hi = -vdio_hi#branch[0]
-let dio_lo = -vdio_lo#branch[0]
-echo "diode check, reverse current at 1.0 V and 0.5 V: $&dio_hi A, $&dio_lo A"
-if dio_hi <= 0 or dio_lo <= 0
-  echo "diode check failed"
-  quit 1
-end
-if dio_hi / dio_lo > 1.3
-  echo "diode check failed"
-  quit 1
-end
-
-* slopes over the hold window, on a 0.5 us grid
-linearize vint1 vint2 vint3 vint4 vint5 vint_s
-
-* capacitance of one core
-let cint = @c.xcore_s.xcint1.c1[capacitance] + @c.xcore_s.xcint2.c1[capacitance]
-let cint = cint + @c.xcore_s.xcint3.c1[capacitance] + @c.xcore_s.xcint4.c1[capacitance]
-
+* Five copies of the path in one transient took 17 minutes at
+* ff_70C_1v89 at these tolerances, while one copy takes seconds, so the
+* levels run one after the other on the same core.
+set worst = 0
 let first = 120
 let last  = 520
-let window = time[last] - time[first]
-let scale_fa = -cint * (v(vint_s)[last] - v(vint_s)[first]) / window * 1e15
-echo "scale check, 10000 fA drawn out of sum, read into sum: $&scale_fa fA"
-if scale_fa > -9000 or scale_fa < -11000
-  echo "scale check failed"
-  quit 1
-end
+foreach level 0.5 0.7 0.9 1.1 1.3
+  alterparam level = $level
+  reset
+  save vint vint_s xcore.sum vcm vdio_hi#branch vdio_lo#branch
+  tran 0.5u 260u
+  let ended = time[length(time) - 1]
+  if ended < 259u
+    echo "leakage error: transient stopped early at vint $level V"
+    quit 1
+  end
 
-let starts = vector(5)
-let stops  = vector(5)
-let starts[0] = v(vint1)[first]
-let stops[0]  = v(vint1)[last]
-let starts[1] = v(vint2)[first]
-let stops[1]  = v(vint2)[last]
-let starts[2] = v(vint3)[first]
-let stops[2]  = v(vint3)[last]
-let starts[3] = v(vint4)[first]
-let stops[3]  = v(vint4)[last]
-let starts[4] = v(vint5)[first]
-let stops[4]  = v(vint5)[last]
-let leak = -cint * (stops - starts) / window * 1e15
-echo "leakage into sum at vint 0.5 0.7 0.9 1.1 1.3 V in fA: $&leak"
-let sum_fa = vecmax(abs(leak))
-echo "sum_fa = $&sum_fa"
+  * diode check
+  let dio_hi = -vdio_hi#branch[0]
+  let dio_lo = -vdio_lo#branch[0]
+  echo "diode check, reverse current at 1.0 V and 0.5 V: $&dio_hi A, $&dio_lo A"
+  if dio_hi <= 0 or dio_lo <= 0
+    echo "diode check failed"
+    quit 1
+  end
+  if dio_hi / dio_lo > 1.3
+    echo "diode check failed"
+    quit 1
+  end
+
+  * slopes over the hold window, on a 0.5 us grid
+  linearize vint vint_s xcore.sum vcm
+  let cint = @c.xcore.xcint1.c1[capacitance] + @c.xcore.xcint2.c1[capacitance]
+  let cint = cint + @c.xcore.xcint3.c1[capacitance] + @c.xcore.xcint4.c1[capacitance]
+  let window = time[last] - time[first]
+
+  let scale_fa = -cint * (v(vint_s)[last] - v(vint_s)[first]) / window * 1e15
+  echo "scale check, 10000 fA drawn out of sum, read into sum: $&scale_fa fA"
+  if scale_fa > -9000 or scale_fa < -11000
+    echo "scale check failed"
+    quit 1
+  end
+
+  * sum against the well (vcm) biases the sum-side junctions
+  let leak = -cint * (v(vint)[last] - v(vint)[first]) / window * 1e15
+  let offset = 1000 * (v(xcore.sum)[last] - v(vcm)[last])
+  echo "leakage into sum at vint $level V: $&leak fA, sum - vcm $&offset mV"
+  let magnitude = abs(leak)
+  if magnitude > $worst
+    set worst = "$&magnitude"
+  end
+  destroy all
+end
+echo "sum_fa = $worst"
 .endc
 
 .end

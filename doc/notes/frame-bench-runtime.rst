@@ -1,0 +1,50 @@
+Frame testbench runtime
+=======================
+
+In a run of the whole sign-off from a clean clone on eight busy cores, the
+frame testbench gave no figure at ss_0C_1v71 and 4 nA. Its two ngspice
+processes ran one after the other and took 12 to 15 minutes each, so the
+command passed its 30 minute limit. Every frame transient also ran to 460 us,
+while a zero-current frame ends near 270 us and a 4 nA frame near 380 us.
+
+The two processes now run at the same time, and a failure of one ends the
+other. Each transient stops at the first falling clock edge after done rises
+(``stop when`` with two conditions). The count has settled at least one clock
+before done, because the last down-clock is counted a clock before the
+sequencer enters DONE. The up-time is integrated up to done instead of over a
+fixed window. 460 us remains the bound for a conversion that never ends. The
+transient also stops as soon as WE leaves Vpol by more than 0.1 V, so that a
+frame that fails its operating-point check no longer runs to its end first.
+d_cosim ends cleanly after a stopped transient.
+
+The counts did not change. The table gives the schematic figures of
+``signoff sim signoff/sokfoldslope.toml frame --corner CORNER --at isens=I``,
+each run alone on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, current
+     - count_zero
+     - count_signal
+     - error_lsb
+     - Zero and signal frame end
+     - Wall time
+   * - tt_27C_1v80, 1 nA
+     - 3
+     - 29
+     - +0.68
+     - 268 us, 294 us
+     - 2 min 42 s
+   * - tt_27C_1v80, 4 nA
+     - 3
+     - 105
+     - +0.70
+     - 268 us, 370 us
+     - 4 min 1 s
+   * - ss_0C_1v71, 4 nA
+     - 3
+     - 106
+     - +0.05
+     - 279 us, 382 us
+     - 3 min 24 s
