@@ -12,31 +12,36 @@ noise: threshold noise of the integrator and the preamplifier
 vsupply  vdd     0      {vdd}
 
 * ---------------------------------------------------------------------------
-* Shared levels and bias
+* Reference: levels, bias currents and Iref
 * ---------------------------------------------------------------------------
 
-vcm      cm      0      {0.47*vdd}
-rcm      cm      vcm    50k
-vdump    dmp     0      {0.47*vdd}
-rdump    dmp     dump   50k
-vth      th      0      {0.29*vdd}
-rth      th      vth    50k
+ibias    ibias   0      1u
+rbias    ibias   0      100meg
+xref     ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
 
-ibias    vdd     ib_int 1u
-rbias    vdd     ib_int 100meg
-ibcmp    vdd     ib_cmp 1u
-rbcmp    vdd     ib_cmp 100meg
+* The potentiostat holds WE at Vpol for the pedestal sink. Its pass current
+* is returned to vdd, so that its noise stays out of the summing node. The
+* core takes the sensor current from the source below instead.
+vpolsrc  vpol_s  0      0.6
+rpol     vpol_s  vpol   1k
+isensor  we      0      2.5n
+ccell    we      0      100n
+rcell    we      0      100g
+xpot     vpol we vdd ib_pot vdd 0 potentiostat
+
+* wiring of the analog top
+cw_iref  iref    0      15f
+cw_vth   vth     0      10f
+cw_vcm   vcm     0      10f
+cw_dump  dump    0      10f
 
 * ---------------------------------------------------------------------------
-* Sensor and reference currents
+* Sensor current
 * ---------------------------------------------------------------------------
 
 isns     isns    0      2.5n
 rsns     isns    0      100g
 csns     isns    0      50f
-iref     vdd     iref   5n
-rref     vdd     iref   100g
-cref     iref    0      50f
 
 * ---------------------------------------------------------------------------
 * Integrate state through the kit cells
@@ -61,9 +66,10 @@ xirst    rst_i   0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_1
 
 * Bench only: the inductor closes the integrator from vint to sum (through S3
 * and isns) at DC and is open from 1 mHz up. The series source sets the DC
-* voltage across the capacitor, so vint sits at vth as at a comparison.
+* voltage across the capacitor to the divider's vth - vcm (3/17 of vdd), so
+* vint sits at vth as at a comparison.
 lset     vint    vset   1e12
-vset     vset    isns   {(0.29-0.47)*vdd}
+vset     vset    isns   {-3/17*vdd}
 
 * ---------------------------------------------------------------------------
 * Core, comparator and input-referred source
