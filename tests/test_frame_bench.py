@@ -1,0 +1,87 @@
+# ---------------------------------------------------------------------------
+# test_frame_bench.py  two frame processes run side by side
+# ---------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+import time
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from frame_bench import run_frames  # noqa: E402
+from frame_math import FrameError  # noqa: E402
+
+# Stands in for ngspice: reads the sensor current from the deck and prints
+# a count from it after a delay. FAKE_MODE picks a broken run.
+FAKE_NGSPICE = """#!/usr/bin/env python3
+import os, re, sys, time
+deck = open(sys.argv[2]).read()
+current = float(re.search(r"\\.param sensor_current=(\\S+)", deck).group(1))
+mode = os.environ.get("FAKE_MODE", "good")
+if current > 0 and mode == "signal_fails":
+    print("frame error: operating point has WE at 0.73 V")
+    sys.exit(1)
+time.sleep(float(os.environ.get("FAKE_SECONDS", "1")))
+count = 3 + round(current * 128 / 5e-9)
+if current > 0 and mode == "garbled":
+    print("count = 1O7")
+else:
+    print(f"count = {count}")
+print("up_clocks = 128")
+print(f"iref_na = {5.0 + current * 1e9:.3f}")
+print("supply_ua = 27.5")
+print("we_drift_mv = 0")
+print("residue_mv = -1.8")
+"""
+
+
+@pytest.fixture
+def fake_ngspice(tmp_path, monkeypatch):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    program = folder / "ngspice"
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    return tmp_path / "runs"
+
+
+def frames(folder):
+    return run_frames(ROOT, folder, "header.spice", "netlist.spice",
+                      {"zero": 0.0, "signal": 4e-9})
+
+
+# known answer
+def test_each_run_gets_its_own_current(fake_ngspice):
+    figures = frames(fake_ngspice)
+    assert figures["zero"]["count"] == 3
+    assert figures["signal"]["count"] == 105
+    assert figures["signal"]["iref_na"] == pytest.approx(9.0)
+    deck = (fake_ngspice / "signal" / "frame.sp").read_text()
+    assert ".param sensor_current=4e-09" in deck
+
+
+def test_runs_overlap(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_SECONDS", "2")
+    start = time.monotonic()
+    frames(fake_ngspice)
+    assert time.monotonic() - start < 3.5
+
+
+# broken runs
+def test_failed_run_ends_the_other(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "signal_fails")
+    monkeypatch.setenv("FAKE_SECONDS", "60")
+    start = time.monotonic()
+    with pytest.raises(FrameError, match="exited with 1"):
+        frames(fake_ngspice)
+    assert time.monotonic() - start < 10
+
+
+def test_garbled_count_fails(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "garbled")
+    with pytest.raises(FrameError, match="not a number"):
+        frames(fake_ngspice)
