@@ -88,6 +88,13 @@ stop when v(we) > 0.7
 stop when v(we) < 0.5
 tran 20n 460u
 
+* A run stopped at its first point holds scalars, which cannot be indexed.
+if length(time) lt 3
+  let we_op = mean(v(we))
+  echo "frame error: the transient stopped at its first point, WE at $&we_op V"
+  quit 1
+end
+
 let we_op = v(we)[0]
 if abs(we_op - 0.6) gt 0.1
   echo "frame error: operating point has WE at $&we_op V"

@@ -89,7 +89,10 @@ def frame_figures(count_signal, count_zero, sensor_current, reference_current,
 def check_log(text, returncode, where):
     """Raise FrameError unless an ngspice frame run ended cleanly."""
     if returncode != 0:
-        raise FrameError(f"ngspice exited with {returncode} in {where}")
+        reasons = [line.strip() for line in text.splitlines()
+                   if line.startswith("frame error")]
+        reason = f": {reasons[-1]}" if reasons else ""
+        raise FrameError(f"ngspice exited with {returncode} in {where}{reason}")
     for marker in OPERATING_POINT_FAILURES:
         if marker in text:
             raise FrameError(f"operating point failed in {where}: {marker}")

@@ -84,6 +84,13 @@ def test_exit_status_fails():
         check_log(CLEAN_LOG, 1, "zero")
 
 
+def test_exit_status_names_the_deck_message():
+    text = CLEAN_LOG + "frame error: operating point has WE at 0.73 V\n"
+    with pytest.raises(FrameError, match="exited with 1 in zero: frame error: "
+                                         "operating point has WE at 0.73 V"):
+        check_log(text, 1, "zero")
+
+
 def test_failed_operating_point_fails():
     with pytest.raises(FrameError, match="operating point failed"):
         check_log("Warning: Transient op started\n" + CLEAN_LOG, 0, "signal")
