@@ -137,6 +137,10 @@ foreach cap 1n 1u
     set iped = "$&iped"
     set ipass = "$&ipass"
 
+    * isns moves between dump and sum, so their difference drives the spread
+    let sum_dump = 1000 * (v(xcore.sum) - v(dump))
+    set sum_dump = "$&sum_dump"
+
     save vint xcore.sum known
     tran 0.1u 670u 0 0.5u
     let ended = time[length(time) - 1]
@@ -164,7 +168,7 @@ foreach cap 1n 1u
     let charge = cint * (held[$stop] - held[first])
     let ideal = $ipass * up - $iref * $down
     let residual = (charge - ideal) * 1e15
-    echo "Ccell $cap, Is $sensor A, pass $ipass A, Iped $iped A, Iref $iref A, residual $&residual fC"
+    echo "Ccell $cap, Is $sensor A, pass $ipass A, Iped $iped A, Iref $iref A, sum - dump $sum_dump mV, residual $&residual fC"
 
     let magnitude = abs(residual)
     if magnitude > $worst

@@ -15,6 +15,9 @@ sequencer enters DONE. The up-time is integrated up to done instead of over a
 fixed window. 460 us remains the bound for a conversion that never ends. The
 transient also stops as soon as WE leaves Vpol by more than 0.1 V, so that a
 frame that fails its operating-point check no longer runs to its end first.
+At ff_70C_1v89, where the operating point has WE at 0.73 V, the frame now
+fails in about 2 s. A transient stopped at its first point holds scalars
+that ngspice cannot index, so the deck checks the number of points first.
 d_cosim ends cleanly after a stopped transient.
 
 The counts did not change. The table gives the schematic figures of
@@ -41,10 +44,15 @@ each run alone on a shared machine.
      - 105
      - +0.70
      - 268 us, 370 us
-     - 4 min 1 s
+     - 3 min 6 s to 4 min 1 s (two runs)
    * - ss_0C_1v71, 4 nA
      - 3
      - 106
      - +0.05
      - 279 us, 382 us
      - 3 min 24 s
+
+The zero_frame testbench shares the frame circuit. With its 10 mismatch
+samples at tt_27C_1v80 it still counts 3 to 4, each frame ending between
+265 and 273 us (``signoff sim -j 2 signoff/sokfoldslope.toml zero_frame
+--corner tt_27C_1v80``, 11 min 16 s on two cores).
