@@ -45,6 +45,12 @@ each run alone on a shared machine.
      - +0.70
      - 268 us, 370 us
      - 3 min 6 s to 4 min 1 s (two runs)
+   * - ss_0C_1v71, 1 nA
+     - 3
+     - 29
+     - +0.26
+     - 279 us, 305 us
+     - 2 min 33 s
    * - ss_0C_1v71, 4 nA
      - 3
      - 106
