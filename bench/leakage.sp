@@ -135,6 +135,13 @@ foreach level 0.5 0.7 0.9 1.1 1.3
     quit 1
   end
 
+  * vint must start from this level, or the sweep repeats one point
+  let start = v(vint)[first]
+  if abs(start - $level) > 0.05
+    echo "leakage error: vint at $&start V in the window, not at $level V"
+    quit 1
+  end
+
   * sum against the well (vcm) biases the sum-side junctions
   let leak = -cint * (v(vint)[last] - v(vint)[first]) / window * 1e15
   let offset = 1000 * (v(xcore.sum)[last] - v(vcm)[last])
