@@ -65,11 +65,11 @@ xirst    rst_i   0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 
 * Bench only: the inductor closes the integrator from vint to sum (through S3
-* and isns) at DC and is open from 1 mHz up. The series source sets the DC
-* voltage across the capacitor to the divider's vth - vcm (3/17 of vdd), so
-* vint sits at vth as at a comparison.
+* and isns) at DC and is open from 1 mHz up. The series source copies the
+* divider's vth - vcm across the capacitor, so vint sits at vth as at a
+* comparison whatever the taps.
 lset     vint    vset   1e12
-vset     vset    isns   {-3/17*vdd}
+eset     vset    isns   vth  vcm  1
 
 * ---------------------------------------------------------------------------
 * Core, comparator and input-referred source

@@ -10,14 +10,15 @@ The testbench now takes vcm, dump, vth, Iref and both bias currents from the
 reference block, fed with 1 uA through 100 Mohm. The potentiostat with the
 sensor model and Vpol through 1 kohm holds WE for the pedestal sink. Its pass
 current returns to vdd, because its noise belongs to the code-noise budget
-and would otherwise be integrated on the capacitor. The source that sets
-vint at vth now takes the divider's vth - vcm, 3/17 of vdd.
+and would otherwise be integrated on the capacitor. The bench-only source
+that sets vint at vth now copies the divider's vth - vcm, which is 3/17 of
+vdd rather than the 0.18 of vdd it held before.
 
 Per-device .noise at tt_27C_1v80 shows 26 uV rms from the vcm and vth string
 and 3 uV from the reference's transistors, against 44 uV from the vcm filter
 resistor and 131 uV from the integrator. The table gives the schematic
 figures of ``signoff sim signoff/sokfoldslope.toml noise --corner CORNER``,
-a .noise estimate over 30 Hz to 1 MHz. Each run takes about 3 s.
+a .noise estimate over 30 Hz to 1 MHz. Each run takes about 2 s.
 
 .. list-table::
    :header-rows: 1
