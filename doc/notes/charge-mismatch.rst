@@ -27,10 +27,11 @@ samples of ``signoff sim signoff/sokfoldslope.toml charge --corner CORNER
 In a fold isns sits on sum during up-time and on dump otherwise, and the
 testbench refers the charge to the pass current with isns on dump. sum settles
 at vcmf plus the integrator's offset, while dump comes from its own string.
-Operating points of the same samples at tt_27C_1v80 gave an offset of -3.2 to
-+3.4 mV and dump 0.6 to 2.6 mV above vcm, so sum - dump spans -5.5 to
-+2.2 mV. The residual's change from 0 to 5 nA follows sum - dump at about
-0.11 fC/mV, against an allocation that assumed 1 mV between the two. At
+The testbench prints sum - dump at each operating point. At 0 nA it spans
+-5.5 to +2.2 mV over the samples at tt_27C_1v80 (offsets of -3.2 to +3.4 mV,
+dump 0.6 to 2.6 mV above vcm), against -0.7 mV with nominal devices. The
+residual's change from 0 to 5 nA follows sum - dump at about 0.11 fC/mV,
+against an allocation that assumed 1 mV between the two. At
 ff_70C_1v89 a term that hardly changes with current follows the offset at
 0.5 to 0.9 fC/mV, which points to the off lvt switches S2 and S4 conducting
 between the sum side and dump, in proportion to sum - dump.

@@ -14,9 +14,10 @@ and would otherwise be integrated on the capacitor. The bench-only source
 that sets vint at vth now copies the divider's vth - vcm, which is 3/17 of
 vdd rather than the 0.18 of vdd it held before.
 
-Per-device .noise at tt_27C_1v80 shows 26 uV rms from the vcm and vth string
-and 3 uV from the reference's transistors, against 44 uV from the vcm filter
-resistor and 131 uV from the integrator. The table gives the schematic
+A per-device .noise of the same deck (one point a summary) at tt_27C_1v80
+shows 26 uV rms from the vcm and vth string and 3 uV from the reference's
+transistors, against 44 uV from the vcm filter resistor and 131 uV from the
+integrator. The table gives the schematic
 figures of ``signoff sim signoff/sokfoldslope.toml noise --corner CORNER``,
 a .noise estimate over 30 Hz to 1 MHz. Each run takes about 2 s.
 
