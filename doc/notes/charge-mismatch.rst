@@ -28,8 +28,9 @@ In a fold isns sits on sum during up-time and on dump otherwise, and the
 testbench refers the charge to the pass current with isns on dump. sum settles
 at vcmf plus the integrator's offset, while dump comes from its own string.
 The testbench prints sum - dump at each operating point. At 0 nA it spans
--5.5 to +2.2 mV over the samples at tt_27C_1v80 (offsets of -3.2 to +3.4 mV,
-dump 0.6 to 2.6 mV above vcm), against -0.7 mV with nominal devices. The
+-5.5 to +2.2 mV over the samples at tt_27C_1v80. Scratch operating points of
+the sample decks split this into offsets of -3.2 to +3.4 mV and dump 0.6 to
+2.6 mV above vcm. With nominal devices sum - dump is -0.7 mV. The
 residual's change from 0 to 5 nA follows sum - dump at about 0.11 fC/mV,
 against an allocation that assumed 1 mV between the two. At
 ff_70C_1v89 a term that hardly changes with current follows the offset at
