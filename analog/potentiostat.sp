@@ -5,58 +5,142 @@
 .subckt potentiostat vpol we isns ibias vdd vss
 
 * bias and tail
-xmb    ibias ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ long and wide: tail flicker reaches the output
-xmt    tail  ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 8 uA, eight copies of the diode
+xmb    ibias ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58    $ long and wide: low flicker
+xmt    tail  ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 uA, four copies of the diode
 
 * OTA_P input pair
-xm1a   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 4000 um2 a side: flicker, lvt: tail headroom
-xm1b   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1c   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1d   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1e   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1f   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1g   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1h   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2a   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches xm1a to xm1h
-xm2b   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2c   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2d   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2e   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2f   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2g   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2h   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=10 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1a   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 16000 um2 a side: flicker, lvt: tail headroom
+xm1b   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1c   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1d   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1e   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1f   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1g   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1h   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1i   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1j   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1k   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1l   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1m   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1n   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1o   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1p   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2a   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches xm1a to xm1p
+xm2b   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2c   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2d   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2e   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2f   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2g   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2h   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2i   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2j   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2k   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2l   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2m   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2n   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2o   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2p   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
 
 * OTA_P mirror load
-xm3    x     x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vsg near 0.68 V: balanced out at the pass gate
-xm4    out   x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xm3
+xm3a   x     x     x3    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series: low gm, small share of flicker
+xm3b   x3    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4a   out   x     x4    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xm3a and xm3b
+xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gain setting and compensation
-* The resistor from out to the diode node holds the DC gain near 3, so OTA_P
-* input noise stays small at the pass gate. It carries no current when balanced.
+* The resistor returns out to vr, the gate level that the pass device needs at
+* 1 nA, so the balanced output follows the pass device over corners and the
+* tail's noise cancels in the mirror. It holds the DC gain near 3.
 xrg1   out   rg1   vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
-xrg2   rg1   x     vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
+xrg2   rg1   vr    vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xcc    out   vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: OTA_P pole
 
+* pass gate level
+* Fifty copies of the pass stack from vpol carry 100 nA from a poly resistor,
+* 2 nA each, so vq sits where the pass gate must be at 2 nA. A unity-gain
+* buffer drives vr from vq, below 15 kohm against the 74 kohm resistor.
+xrl1    vdd   rl1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 6 x 1 Mohm: 100 nA
+xrl2    rl1   rl2   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xrl3    rl2   rl3   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xrl4    rl3   rl4   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xrl5    rl4   rl5   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xrl6    rl5   vq    vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xmr0    vq    vq    rn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=20 m=50 ad=5.8 as=2.9 pd=40.58 ps=20.29  $ self-cascode: holds the stack's drain low
+xmr1    rn1   vq    rn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr2    rn2   vq    rn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr3    rn3   vq    rn4   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr4    rn4   vq    rn5   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr5    rn5   vq    rn6   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr6    rn6   vq    rn7   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr7    rn7   vq    rn8   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr8    rn8   vq    rn9   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr9    rn9   vq    rn10  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr10   rn10  vq    rn11  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr11   rn11  vq    rn12  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr12   rn12  vq    rn13  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr13   rn13  vq    rn14  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr14   rn14  vq    rn15  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr15   rn15  vq    rn16  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr16   rn16  vq    vpol  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xcq    vq    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF
+
+* vr buffer
+xmqa   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ 8000 um2 a side: vr flicker reaches the pass gate
+xmqb   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqc   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqd   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqe   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqf   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqg   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqh   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmva   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ matches xmqa to xmqh
+xmvb   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvc   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvd   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmve   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvf   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvg   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvh   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmbt   tq    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 uA
+xmw1   xq    xq    xq3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series, as in OTA_P
+xmw2   xq3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmw3   vr    xq    xv3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xmw1 and xmw2
+xmw4   xv3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcvr   vr    vss              sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                    $ 20 pF: buffer pole
+
 * pass device
-* A wide lvt device over sixteen narrow ones acts as a self-cascode and gives
-* gds/Id near 0.005 /V at Vds 0.2 V, where a single 20 um device gives 0.3 /V.
-xmp0   isns  out   pn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ wide: holds the narrow stack in saturation
-xmp1   pn1   out   pn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ 1280 um2 stack: own flicker at 1 Hz
-xmp2   pn2   out   pn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp3   pn3   out   pn4   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp4   pn4   out   pn5   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp5   pn5   out   pn6   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp6   pn6   out   pn7   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp7   pn7   out   pn8   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp8   pn8   out   pn9   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp9   pn9   out   pn10  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp10  pn10  out   pn11  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp11  pn11  out   pn12  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp12  pn12  out   pn13  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp13  pn13  out   pn14  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp14  pn14  out   pn15  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp15  pn15  out   pn16  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp16  pn16  out   we    vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Inner nodes of the stack are shared diffusions without contacts, which
+* keeps their junction leakage, most of the pass current at zero sensor
+* current at 70 C, to the gate-edge sidewall.
+xmc    isns  gc    c     vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cascode, narrow: small junction on isns
+xmp1    c     out   pn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=0.58 pd=8.58 ps=4.29   $ 1280 um2 stack: own flicker at 1 Hz
+xmp2    pn1   out   pn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp3    pn2   out   pn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp4    pn3   out   pn4   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp5    pn4   out   pn5   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp6    pn5   out   pn6   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp7    pn6   out   pn7   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp8    pn7   out   pn8   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp9    pn8   out   pn9   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp10   pn9   out   pn10  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp11   pn10  out   pn11  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp12   pn11  out   pn12  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp13   pn12  out   pn13  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp14   pn13  out   pn14  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp15   pn14  out   pn15  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmp16   pn15  out   we    vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=1.16 pd=4.29 ps=8.58
+
+* cascode regulator
+* The pair is unequal, 27 to 1, so it balances with c about nVt ln 27 above WE,
+* near 0.1 V at 0 C. That keeps the stack saturated and leaves the cascode the
+* rest of the 0.2 V from WE to isns.
+xmaw   ya    we    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=4 m=27 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 27 units: sets the offset
+xmac   gc    c     ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ one unit
+xmat   ta    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 20 nA, 1/50 of the diode
+xmay   ya    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmag   gc    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ matches xmay
+xcgc   gc    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: regulator pole
 
 * working electrode capacitor
 xcwe   we    vss              sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                    $ 20 pF: bounds the WE pole without a sensor
@@ -66,5 +150,13 @@ cw_out   out    vss              20f  $ wire estimate
 cw_we    we     vss              50f  $ wire estimate
 cw_x     x      vss              20f  $ wire estimate
 cw_tail  tail   vss              20f  $ wire estimate
+cw_vr    vr     vss              20f  $ wire estimate
+cw_vq    vq     vss              20f  $ wire estimate
+cw_xq    xq     vss              20f  $ wire estimate
+cw_tq    tq     vss              20f  $ wire estimate
+cw_c     c      vss              10f  $ wire estimate
+cw_gc    gc     vss              10f  $ wire estimate
+cw_ya    ya     vss              10f  $ wire estimate
+cw_ta    ta     vss              10f  $ wire estimate
 
 .ends potentiostat

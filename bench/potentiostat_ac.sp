@@ -6,7 +6,7 @@ potentiostat loop and noise bench
 .option gmin=1e-15
 
 * supply and bias
-vdd     vdd     0       {vdd}
+vdd     vdd     0       dc {vdd} ac 0
 ibias   ibias   0       1u
 ribias  ibias   0       100meg
 
@@ -113,24 +113,106 @@ destroy all
 * every 388 us at 2.5 nA, so the count sees the spectrum through that window
 * train. Linear grids resolve the 40 Hz wide lobes at DC and at each multiple
 * of the fold rate. One LSB is Iref x Tclk, 5 nA x 1 us.
+* Above the loop crossover the pass stack's channel noise stands in for the
+* sensor's shot noise, which the code-noise budget counts apart. The excess
+* takes away, at each frequency, the stack's own channel noise from ngspice's
+* per-device contributions, but never more than 2q(Is + Iped). In this kit the
+* stack gives about two thirds of 2qI below 40 Hz, so taking 2qI away whole
+* would hide part of the excess and could leave nothing to take the root of.
+op
+let ipass = i(visns)
+set ipass = "$&ipass"
+if ipass < 1n
+  quit 1
+end
+destroy all
 let window = 256u
 let period = 388u
-noise v(noise_i) vvpol lin 201 1 201
-setplot previous
+let s2q = 2*1.602177e-19*$ipass
+set s2q = "$&s2q"
+* Channel noise of the pass stack from the per-device contributions. One
+* expression, so that a renamed device leaves pch undefined and the run fails.
+noise v(noise_i) vvpol lin 201 1 201 1
+setplot noise1
 let x = pi*frequency*window
 let y = pi*frequency*period
 let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
-let low = mean(onoise_spectrum^2*weight)*200
-set low = "$&low"
+let span = frequency[length(frequency) - 1] - frequency[0]
+let pch = onoise.m.xpot.xmp1.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp2.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp3.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp4.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp5.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp6.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp7.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp8.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp9.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp10.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp11.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp12.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp13.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp14.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp15.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp16.msky130_fd_pr__nfet_01v8_lvt.id^2
+let part = onoise_spectrum^2 - (pch + $s2q - abs(pch - $s2q))/2
+let t0 = mean(onoise_spectrum^2*weight)*span
+let t1 = mean(weight)*span
+let t2 = mean(pch*weight)*span
+let t3 = mean(part*weight)*span
+let t4 = length(frequency)
+set t0 = "$&t0"
+set t1 = "$&t1"
+set t2 = "$&t2"
+set t3 = "$&t3"
+set t4 = "$&t4"
 destroy all
-noise v(noise_i) vvpol lin 1961 201 10k
-setplot previous
+
+noise v(noise_i) vvpol lin 1961 201 10k 1
+setplot noise1
 let x = pi*frequency*window
 let y = pi*frequency*period
 let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
-let high = mean(onoise_spectrum^2*weight)*(10k - 201)
-let code = sqrt($low + high)/(5n*1u)
+let span = frequency[length(frequency) - 1] - frequency[0]
+let pch = onoise.m.xpot.xmp1.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp2.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp3.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp4.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp5.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp6.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp7.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp8.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp9.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp10.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp11.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp12.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp13.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp14.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp15.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp16.msky130_fd_pr__nfet_01v8_lvt.id^2
+let part = onoise_spectrum^2 - (pch + $s2q - abs(pch - $s2q))/2
+let t5 = mean(onoise_spectrum^2*weight)*span
+let t6 = mean(weight)*span
+let t7 = mean(pch*weight)*span
+let t8 = mean(part*weight)*span
+let t9 = length(frequency)
+set t5 = "$&t5"
+set t6 = "$&t6"
+set t7 = "$&t7"
+set t8 = "$&t8"
+set t9 = "$&t9"
+destroy all
+
+if $t4 < 201 or $t9 < 1961
+  quit 1
+end
+
+* The weights of white noise must add up to nearly half the total up time
+* (Parseval), less what lies outside 1 Hz to 10 kHz.
+let wsum = ($t1 + $t6)/(64*window/2)
+if wsum < 0.85 or wsum > 1
+  quit 1
+end
+let total = ($t0 + $t5)/(5n*1u)^2
+let shot = $s2q*($t1 + $t6)/(5n*1u)^2
+let channel = ($t2 + $t7)/(5n*1u)^2
+let device = ($t3 + $t8)/(5n*1u)^2
+let code = sqrt(total)
+let shot_lsb = sqrt(shot)
+let channel_lsb = sqrt(channel)
 echo "isns_code_noise_lsb = $&code"
+echo "isns_shot_lsb = $&shot_lsb"
+echo "isns_pass_channel_lsb = $&channel_lsb"
+if channel < 0.25*shot or device < 0
+  quit 1
+end
+let excess = sqrt(device)
+echo "isns_excess_noise_lsb = $&excess"
+if total <= shot
+  echo "note: isns_code_noise_lsb lies below the shot noise of the pass current"
+end
+destroy all
+
+* ---------------------------------------------------------------------------
+* isns sensitivity to vdd, Ccell 100 nF, 2.5 nA
+* ---------------------------------------------------------------------------
+alter vvpol acmag = 0
+alter vdd acmag = 1
+ac lin 1 10 10
+let s10 = abs(i(visns))*1e12/1000
+echo "vdd_sens_10_pa_mv = $&s10"
+ac lin 1 2600 2600
+let s2k6 = abs(i(visns))*1e12/1000
+echo "vdd_sens_2k6_pa_mv = $&s2k6"
 destroy all
 
 * poly resistor must make thermal noise in .noise
