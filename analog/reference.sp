@@ -5,8 +5,8 @@
 .subckt reference ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd vss
 
 * input diode
-* The 150 kohm resistor sets the cascode gates 0.15 V below the mirror gates,
-* which holds every mirror stack in saturation with 0.26 V across it.
+* The 126 kohm resistor sets the cascode gates about 0.13 V below the mirror
+* gates, which holds every mirror stack in saturation with 0.27 V across it.
 xmd0    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ unit: 100 nA, strong inversion
 xmd1    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd2    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -18,7 +18,7 @@ xmd7    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.
 xmd8    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmd9    ain    pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmci    pg     ibias  ain    vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 200 copies of xmcr: equal vsg
-xrb1    pg     rb1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ 3 x 50 kohm
+xrb1    pg     rb1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ 3 x 42 kohm
 xrb2    rb1    rb2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
 xrb3    rb2    ibias  vss         sky130_fd_pr__res_high_po w=0.35 l=41
 
@@ -45,7 +45,7 @@ xmr18   r19    pg     r18    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.
 xmr19   aref   pg     r19    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcr    iref   ibias  aref   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ cascode: same density as xmci
 
-* pedestal, 5 nA mirrored down to 100 pA
+* pedestal, 5 nA mirrored down to about 100 pA
 xmq0    p1     pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ copy of the reference stack
 xmq1    p2     pg     p1     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq2    p3     pg     p2     vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -67,12 +67,12 @@ xmq17   p18    pg     p17    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.
 xmq18   p19    pg     p18    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq19   aped   pg     p19    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmcq    nd     ibias  aped   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmcr
-xmn0    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ diode: 5 units of 1 nA
+xmn0    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ diode: five units in parallel
 xmn1    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn2    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo0    we     nd     n1     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.145 pd=2.58 ps=1.29     $ 12 units in series: 100 pA
+xmo0    we     nd     n1     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.145 pd=2.58 ps=1.29     $ 12 in series, 60:1: 83 pA, near 100 pA with DIBL
 xmo1    n1     nd     n2     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
 xmo2    n2     nd     n3     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
 xmo3    n3     nd     n4     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29

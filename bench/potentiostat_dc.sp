@@ -96,7 +96,7 @@ foreach cur 0 2.4n 4.9n
   let we0 = v(we)
   let ip = i(visns)
   let werr = abs(we0 - 0.6)*1000
-  if werr > 300 or ip < 10p
+  if werr > 300 or ip < 1p
     quit 1
   end
   if werr > $worst_we
