@@ -72,18 +72,18 @@ xmn1    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0
 xmn2    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn3    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4    nd     nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmo0    we     nd     n1     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.145 pd=2.58 ps=1.29     $ 12 in series, 60:1: 83 pA, near 100 pA with DIBL
-xmo1    n1     nd     n2     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo2    n2     nd     n3     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo3    n3     nd     n4     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo4    n4     nd     n5     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo5    n5     nd     n6     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo6    n6     nd     n7     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo7    n7     nd     n8     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo8    n8     nd     n9     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo9    n9     nd     n10    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo10   n10    nd     n11    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xmo11   n11    nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.145 as=0.29 pd=1.29 ps=2.58
+xmo0    we     nd     n1     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 12 in series, 60:1: 83 pA, near 100 pA with DIBL
+xmo1    n1     nd     n2     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo2    n2     nd     n3     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo3    n3     nd     n4     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo4    n4     nd     n5     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo5    n5     nd     n6     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo6    n6     nd     n7     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo7    n7     nd     n8     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo8    n8     nd     n9     vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo9    n9     nd     n10    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo10   n10    nd     n11    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmo11   n11    nd     vss    vss  sky130_fd_pr__nfet_01v8  w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias outputs, 1 uA each
 xmbpot0 apot   pg     bp1    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 m=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 40 strings of 4 units: 1 uA, low flicker
