@@ -1,14 +1,64 @@
 OTA_P balance at the fast corner
 ================================
 
-potentiostat_ac fails on the schematic at ff_70C_1v89. At pedestal current WE sits 132 mV above
-Vpol, the input pair is steered far from balance and the loop gain falls to
-0.46, so the loop has no crossover and the bench stops. The balanced output of
-OTA_P is vdd minus the Vsg of its PMOS load, while the pass gate needs 0.6 V plus
-the Vgs of the pass device, so the two move apart with supply, process and
-temperature. potentiostat_dc shows the same cause as a Vpol error of -52 mV at
-ss_0C_1v71 and +74 mV at ff_70C_1v89 (2.5 nA), against -0.4 mV at typical.
-A PMOS-input OTA_P with a stacked lvt NMOS mirror, whose balanced output is
-referred to vss, cut the spread over corners to about 40 mV in scratch runs, but
-it raised the isns noise at 10 Hz to about 100 fA/rtHz and is not adopted. This
-is not fixed.
+potentiostat_ac failed on the schematic at ff_70C_1v89. At pedestal current WE
+sat 132 mV above Vpol, the input pair was steered far from balance and the loop
+gain fell to 0.46, so the loop had no crossover and the bench stopped. The
+balanced output of OTA_P was vdd minus the Vsg of its PMOS load, while the pass
+gate needs 0.6 V plus the Vgs of the pass device, so the two moved apart with
+supply, process and temperature. potentiostat_dc showed the same cause as a
+Vpol error of -52 mV at ss_0C_1v71 and +74 mV at ff_70C_1v89 (2.5 nA). vdd
+ripple reached the pass gate one to one. A PMOS-input OTA_P with a stacked lvt
+NMOS mirror, whose balanced output is referred to vss, cut the spread over
+corners to about 40 mV in scratch runs, but it raised the isns noise at 10 Hz
+to about 100 fA/rtHz and was not adopted.
+
+The gain-setting resistor (74 kohm) now runs from out to vr and no longer to
+the mirror's diode node. vr is the level that the pass stack needs at 2 nA. It
+is made by fifty copies of the pass stack, diode-connected from vpol and fed
+with 100 nA by a 6 Mohm poly resistor from vdd (node vq), and driven by a
+unity-gain NMOS-input buffer of 6 uA. Its output resistance, estimated as
+1/gm of the input pair at 3 uA a side, is near 11 kohm and well below the
+resistor. The balanced output then follows the pass
+device over process and temperature, the supply reaches vr only through the
+logarithm of the replica current, and the tail's noise cancels in the mirror
+again. The replica sinks its 100 nA into vpol, which moves vpol by 0.1 mV
+through the 1 kohm source.
+
+The table gives the results on the schematic. we_error is the largest
+|WE - Vpol| at pass currents near 0.1, 2.5 and 5 nA with nominal devices, from
+``signoff sim signoff/sokfoldslope.toml potentiostat_dc --corner NAME
+--samples 0``. The phase margin and the isns sensitivity to vdd (Ccell 100 nF,
+2.5 nA, from .ac) come from ``signoff sim signoff/sokfoldslope.toml
+potentiostat_ac --corner NAME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - we_error
+     - Vpol error at 2.5 nA
+     - Phase margin
+     - vdd to isns at 10 Hz
+     - vdd to isns at 2.6 kHz
+   * - tt_27C_1v80
+     - 21.7 mV
+     - -0.96 mV
+     - 91.0 deg
+     - 5.2 pA/mV
+     - 3.4 pA/mV
+   * - ss_0C_1v71
+     - 15.6 mV
+     - -4.16 mV
+     - 91.1 deg
+     - 6.1 pA/mV
+     - 3.7 pA/mV
+   * - ff_70C_1v89
+     - 30.6 mV
+     - +3.03 mV
+     - 91.1 deg
+     - 4.5 pA/mV
+     - 3.0 pA/mV
+
+The first circuit coupled vdd to isns at about 75 pA/mV (gm of the pass device
+times the supply step at 2.5 nA).

@@ -13,3 +13,7 @@ This is not changed in the circuit. The datasheet gives the waits, and own
 rows of the sign-off configuration hold the simulation to them. A higher DC
 gain of OTA_P would shorten the wait, but it must not raise the isns noise
 below 40 Hz.
+
+With the gain resistor returned to the replica level and the regulated
+cascode, the waits on the schematic are 35 s and 351 s at tt_27C_1v80 and 42 s
+and 420 s at ff_70C_1v89 (see the note on the settling timestep).
