@@ -50,8 +50,8 @@ xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 
 
 * gain setting and compensation
 * The resistor returns out to vr, the gate level that the pass device needs at
-* 1 nA, so the balanced output follows the pass device over corners and the
-* tail's noise cancels in the mirror. It holds the DC gain near 3.
+* 2 nA, so the balanced output follows the pass device over corners and the
+* tail's noise cancels in the mirror. It holds the DC gain near 3.5.
 xrg1   out   rg1   vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xrg2   rg1   vr    vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xcc    out   vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: OTA_P pole
@@ -110,9 +110,9 @@ xmw4   xv3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 
 xcvr   vr    vss              sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                    $ 20 pF: buffer pole
 
 * pass device
-* Inner nodes of the stack are shared diffusions without contacts, which
-* keeps their junction leakage, most of the pass current at zero sensor
-* current at 70 C, to the gate-edge sidewall.
+* Inner nodes of the stack are shared diffusions without contacts. That leaves
+* their junctions little isolation sidewall, where most of the leakage at
+* 70 C arises.
 xmc    isns  gc    c     vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ cascode, narrow: small junction on isns
 xmp1    c     out   pn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=1.16 as=0.58 pd=8.58 ps=4.29   $ 1280 um2 stack: own flicker at 1 Hz
 xmp2    pn1   out   pn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=0.58 pd=4.29 ps=4.29

@@ -17,9 +17,9 @@ The gain-setting resistor (74 kohm) now runs from out to vr and no longer to
 the mirror's diode node. vr is the level that the pass stack needs at 2 nA. It
 is made by fifty copies of the pass stack, diode-connected from vpol and fed
 with 100 nA by a 6 Mohm poly resistor from vdd (node vq), and driven by a
-unity-gain NMOS-input buffer of 6 uA. Its output resistance, estimated as
-1/gm of the input pair at 3 uA a side, is near 11 kohm and well below the
-resistor. The balanced output then follows the pass
+unity-gain NMOS-input buffer of 6 uA. Its output impedance, from an AC
+current into vr at 500 Hz in scratch runs of the schematic, is 12.0 to
+13.6 kohm over the three corners, well below the resistor. The balanced output then follows the pass
 device over process and temperature, the supply reaches vr only through the
 logarithm of the replica current, and the tail's noise cancels in the mirror
 again. The replica sinks its 100 nA into vpol, which moves vpol by 0.1 mV

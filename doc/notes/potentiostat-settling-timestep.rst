@@ -28,6 +28,11 @@ Each run took about 30 s.
      - 351 s
      - 35.9 s
      - 358 s
+   * - ss_0C_1v71
+     - 30.7 s
+     - 306 s
+     - 38.9 s
+     - 340 s
    * - ff_70C_1v89
      - 42.0 s
      - 420 s
