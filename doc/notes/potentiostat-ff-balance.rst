@@ -55,10 +55,15 @@ potentiostat_ac --corner NAME``.
      - 3.7 pA/mV
    * - ff_70C_1v89
      - 30.6 mV
-     - +3.03 mV
+     - +3.02 mV
      - 91.1 deg
      - 4.5 pA/mV
      - 3.0 pA/mV
 
 The first circuit coupled vdd to isns at about 75 pA/mV (gm of the pass device
 times the supply step at 2.5 nA).
+
+Under mismatch (20 samples, ``--samples 20``) the Vpol error at 2.5 nA spans
+-1.29 to -0.54 mV at tt_27C_1v80, -4.51 to -3.73 mV at ss_0C_1v71 and +2.68 to
++3.44 mV at ff_70C_1v89 as mean minus and plus three sigma, with a sigma of
+0.13 mV at each corner.

@@ -60,15 +60,15 @@ temperature in the bench. The table gives the figures on the schematic from
      - 347.43
      - 2.7143
    * - tt_27C_1v80
-     - 109.35 pA
+     - 109.36 pA
      - 5.0535 nA
-     - 354.53
-     - 2.7698
+     - 354.55
+     - 2.7700
    * - ff_70C_1v89
-     - 120.40 pA
+     - 120.98 pA
      - 5.1365 nA
-     - 384.05
-     - 3.0004
+     - 385.91
+     - 3.0149
    * - tt, 0 C
      - 106.38 pA
      - 5.0074 nA
@@ -80,8 +80,8 @@ temperature in the bench. The table gives the figures on the schematic from
      - 385.49
      - 3.0116
 
-Over 0 to 70 C, from ss_0C_1v71 to ff_70C_1v89, N0 drifts by 0.52 LSB per C
-of a full conversion and 0.0041 LSB per C of the short frame. At tt alone the
+Over 0 to 70 C, from ss_0C_1v71 to ff_70C_1v89, N0 drifts by 0.55 LSB per C
+of a full conversion and 0.0043 LSB per C of the short frame. At tt alone the
 drift is 0.53 and 0.0042 LSB per C, and it is not linear: 0.24 LSB per C of a
 full conversion from 0 to 27 C and 0.72 LSB per C from 27 to 70 C. The same operating
 point at tt and 70 C gave 7.47 pA of junction leakage (5.95 pA on the pass

@@ -38,13 +38,13 @@ isns held at 0.47 vdd.
      - pass_gds_ratio
      - iref_gds_ratio
    * - tt_27C_1v80
-     - 0.00023 /V
+     - 0.00021 /V
      - 0.000033 /V
    * - ss_0C_1v71
      - 0.00028 /V
      - 0.0000071 /V
    * - ff_70C_1v89
-     - 0.00012 /V
+     - 0.00014 /V
      - 0.00013 /V
 
 Over 20 mismatch samples the pass figure stayed at or below 0.00036 /V at
