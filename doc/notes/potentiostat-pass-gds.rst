@@ -47,6 +47,12 @@ isns held at 0.47 vdd.
      - 0.00014 /V
      - 0.00013 /V
 
+At the fast, hot, low-supply crossing (``--corner ff_70C_1v89 --at
+vdd=1.71``) the pass figure rises to 0.0010 /V, because the regulator's offset
+grows with temperature while isns falls with vdd, which leaves the cascode
+less of the 0.2 V. The slow, cold, high-supply crossing (``--corner
+ss_0C_1v71 --at vdd=1.89``) gives 0.00017 /V.
+
 Over 20 mismatch samples the pass figure stayed at or below 0.00036 /V at
 every corner. The cascode adds at most 2.1 % of the isns noise power at
 2.6 kHz. A scratch transient on the schematic with a 5 mV step on isns at 0 and
