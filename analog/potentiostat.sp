@@ -49,18 +49,19 @@ xm4a   out   x     x4    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 
 xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gain setting and compensation
-* The resistor returns out to vr, the gate level that the pass device needs at
-* 2 nA, so the balanced output follows the pass device over corners and the
+* The resistor returns out to vr, the gate level that the pass device needs
+* near 2 nA, so the balanced output follows the pass device over corners and the
 * tail's noise cancels in the mirror. It holds the DC gain near 3.5.
 xrg1   out   rg1   vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xrg2   rg1   vr    vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xcc    out   vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: OTA_P pole
 
 * pass gate level
-* Fifty copies of the pass stack from vpol carry 100 nA from a poly resistor,
-* 2 nA each, so vq sits where the pass gate must be at 2 nA. A unity-gain
-* buffer drives vr from vq, below 15 kohm against the 74 kohm resistor.
-xrl1    vdd   rl1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 6 x 1 Mohm: 100 nA
+* Fifty copies of the pass stack from vpol carry 90 to 150 nA from a poly
+* resistor, near 2 nA each, so vq sits where the pass gate must be at 2 nA. A
+* unity-gain buffer drives vr from vq, below 15 kohm against the 74 kohm
+* resistor. The replica's current returns through vpol.
+xrl1    vdd   rl1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 6 x 1 Mohm: about 120 nA
 xrl2    rl1   rl2   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
 xrl3    rl2   rl3   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
 xrl4    rl3   rl4   vss        sky130_fd_pr__res_high_po  w=0.35 l=975

@@ -16,14 +16,16 @@ to about 100 fA/rtHz and was not adopted.
 The gain-setting resistor (74 kohm) now runs from out to vr and no longer to
 the mirror's diode node. vr is the level that the pass stack needs at 2 nA. It
 is made by fifty copies of the pass stack, diode-connected from vpol and fed
-with 100 nA by a 6 Mohm poly resistor from vdd (node vq), and driven by a
-unity-gain NMOS-input buffer of 6 uA. Its output impedance, from an AC
-current into vr at 500 Hz in scratch runs of the schematic, is 12.0 to
-13.6 kohm over the three corners, well below the resistor. The balanced output then follows the pass
-device over process and temperature, the supply reaches vr only through the
-logarithm of the replica current, and the tail's noise cancels in the mirror
-again. The replica sinks its 100 nA into vpol, which moves vpol by 0.1 mV
-through the 1 kohm source.
+by a 6 Mohm poly resistor from vdd (node vq), and driven by a unity-gain
+NMOS-input buffer of 6 uA. The replica carries 89, 117 and 152 nA at
+ss_0C_1v71, tt_27C_1v80 and ff_70C_1v89, near 2 nA a copy. The buffer's output
+impedance, from an AC current into vr at 500 Hz in scratch runs of the
+schematic, is 12.0 to 13.6 kohm over the three corners, well below the
+resistor. The balanced output then follows the pass device over process and
+temperature, the supply reaches vr only through the logarithm of the replica
+current, and the tail's noise cancels in the mirror again. The replica's
+current returns through vpol, which it moves by 0.09 to 0.15 mV through the
+1 kohm source.
 
 The table gives the results on the schematic. we_error is the largest
 |WE - Vpol| at pass currents near 0.1, 2.5 and 5 nA with nominal devices, from
@@ -67,3 +69,12 @@ Under mismatch (20 samples, ``--samples 20``) the Vpol error at 2.5 nA spans
 -1.29 to -0.54 mV at tt_27C_1v80, -4.51 to -3.73 mV at ss_0C_1v71 and +2.68 to
 +3.44 mV at ff_70C_1v89 as mean minus and plus three sigma, with a sigma of
 0.13 mV at each corner.
+
+The whole converter now converts at the fast corner. ``signoff sim
+signoff/sokfoldslope.toml frame --corner ff_70C_1v89 --at isens=4e-9`` on the
+schematic counted 4 in the zero-current frame and 104 at 4 nA, an error of
++0.34 LSB against the ideal 99.66, with 30.7 uA of supply current (10 min).
+At tt_27C_1v80 the same run counted 3 and 105, an error of +0.70 LSB against
+101.30, with 29.6 uA (11 min). The potentiostat draws 9.9 uA from vdd at
+tt_27C_1v80 besides its 1 uA bias current, from a scratch operating point of
+the schematic.
