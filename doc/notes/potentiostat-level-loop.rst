@@ -22,3 +22,12 @@ with large input devices drives vr. The same scratch transients (10 mV on vdd,
 5 mV on isns, 0 and 5 nA, ss_0C_1v71 and ff_70C_1v89) showed no ringing, and
 vr moved by 0.7 mV for the 10 mV vdd step. They were ngspice runs outside
 signoff on the schematic.
+
+potentiostat_loops now checks both local loops of the potentiostat on the
+schematic at 0 and 5 nA. It steps isns by 5 mV and drives a 0.5 uA step
+into vr through 10 Mohm, and counts how often c and vr cross their final
+values by more than 5 % of the disturbance. Every corner gives one crossing,
+the step itself (``signoff sim signoff/sokfoldslope.toml potentiostat_loops
+--corner NAME``, about 10 s a run). At ss_0C_1v71 vr rises 7.7 mV within
+2 us of the current step and settles near 6.4 mV by 5 us, where the mirror of
+the buffer catches up, with no second crossing.
