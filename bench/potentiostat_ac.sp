@@ -15,7 +15,7 @@ vvpol   vpol_s  0       dc 0.6 ac 1
 rvpol   vpol_s  vpol    1k
 
 * sensor model
-isen    we      0       5n
+isen    we      0       dc 5n ac 0
 ccel    we      0       100n
 rcel    we      0       100g
 
@@ -42,10 +42,12 @@ set worst = 1000
 * ---------------------------------------------------------------------------
 * loop gain over Ccell and sensor current
 * ---------------------------------------------------------------------------
-* The we pin carries both the OTA_P input and the pass source, so the loop
-* cannot be cut at the pins. Loop gain comes from the closed-loop response
-* H = we/vpol at the pins as T = H/(1 - H), which holds because vpol and we
-* reach the same differential pair.
+* The we pin carries both the OTA_P input and the pass source, and vpol feeds
+* the replica of the pass stack as well as OTA_P, so neither the pins nor the
+* closed-loop response give the loop gain. It is taken in two parts from one
+* operating point: the pass stage P = we/out with the drive at vpol, and
+* OTA_P's gain A = -out/we with a current into WE and vpol quiet, where vr
+* carries no signal. T = A P.
 foreach cap 5p 1n 1u
   foreach cur 0 5n
     alter ccel c = $cap
@@ -54,9 +56,15 @@ foreach cap 5p 1n 1u
     if abs(v(we) - 0.6) > 0.3
       quit 1
     end
+    alter vvpol acmag = 1
+    alter isen acmag = 0
     ac dec 20 1e-5 1e8
-    let h = v(we)/v(vpol)
-    let t = h/(1 - h)
+    let stage = v(we)/v(xpot.out)
+    set first = $curplot
+    alter vvpol acmag = 0
+    alter isen acmag = 1
+    ac dec 20 1e-5 1e8
+    let t = -v(xpot.out)/v(we)*{$first}.stage
     let tmag = abs(t)
     let tph = 180/pi*cph(t)
     if tmag[0] < 1
@@ -82,6 +90,8 @@ foreach cap 5p 1n 1u
   end
 end
 echo "phase_margin_deg = $worst"
+alter vvpol acmag = 1
+alter isen acmag = 0
 
 * ---------------------------------------------------------------------------
 * isns current noise, Ccell 100 nF, 2.5 nA

@@ -46,19 +46,19 @@ potentiostat_ac --corner NAME``.
    * - tt_27C_1v80
      - 21.7 mV
      - -0.96 mV
-     - 91.0 deg
+     - 106.1 deg
      - 5.2 pA/mV
      - 3.4 pA/mV
    * - ss_0C_1v71
      - 15.6 mV
      - -4.16 mV
-     - 91.1 deg
+     - 103.5 deg
      - 6.1 pA/mV
      - 3.7 pA/mV
    * - ff_70C_1v89
      - 30.6 mV
      - +3.02 mV
-     - 91.1 deg
+     - 108.6 deg
      - 4.5 pA/mV
      - 3.0 pA/mV
 
