@@ -38,6 +38,7 @@ xrtest  rtest   0       0  sky130_fd_pr__res_high_po w=0.35 l=50
 
 .control
 set worst = 1000
+set done = 0
 
 * ---------------------------------------------------------------------------
 * loop gain over Ccell and sensor current
@@ -86,8 +87,13 @@ foreach cap 5p 1n 1u
     if pm < $worst
       set worst = "$&pm"
     end
+    let done = $done + 1
+    set done = "$&done"
     destroy all
   end
+end
+if $done < 6
+  quit 1
 end
 echo "phase_margin_deg = $worst"
 alter vvpol acmag = 1
