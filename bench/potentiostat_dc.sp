@@ -86,9 +86,12 @@ destroy all
 * 5 nA with the pedestal. For the output conductance WE is clamped at its own
 * operating point, which holds the pass gate too, and isns is stepped by
 * 10 mV either way. Without the clamp the loop would restore the current.
+* A case whose operating point or measure failed leaves the count short.
 set worst_we = 0
 set worst_gds = 0
+set runs = 0
 foreach cur 0 2.4n 4.9n
+  unset werr
   alter isen dc = $cur
   alter rhold r = 1e18
   alter vdisns dc = 0
@@ -108,6 +111,7 @@ foreach cur 0 2.4n 4.9n
   end
   set we0 = "$&we0"
   set ip = "$&ip"
+  set werr = "$&werr"
   destroy all
 
   alter vhold dc = $we0
@@ -123,7 +127,12 @@ foreach cur 0 2.4n 4.9n
   if ratio > $worst_gds
     set worst_gds = "$&ratio"
   end
+  let runs = $runs + 0*ratio + 0*$werr + 1
+  set runs = "$&runs"
   destroy all
+end
+if $runs < 3
+  quit 1
 end
 alter rhold r = 1e18
 alter vdisns dc = 0

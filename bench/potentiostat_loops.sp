@@ -42,6 +42,7 @@ xpot    vpol we isns ib_pot vdd 0 potentiostat
 save i(visns) xpot.c xpot.vr
 set worst_ring = 0
 set worst_vr = 0
+set runs = 0
 foreach cur 0 5n
   alter isen dc = $cur
   tran 1u 5m 0 1u
@@ -95,6 +96,7 @@ foreach cur 0 5n
   if crossings > $worst_ring
     set worst_ring = "$&crossings"
   end
+  let good = 0*crossings + 0*peak + 1
 
   * vr buffer: vr must settle on its new value without ringing
   meas tran v0 find v(xpot.vr) at=2.99m
@@ -124,7 +126,14 @@ foreach cur 0 5n
   if crossings > $worst_vr
     set worst_vr = "$&crossings"
   end
+
+  * a measure that failed leaves good undefined, and the count short
+  let runs = $runs + good + 0*crossings + 0*v1 + 1
+  set runs = "$&runs"
   destroy all
+end
+if $runs < 4
+  quit 1
 end
 echo "cascode_ringing_count = $worst_ring"
 echo "buffer_ringing_count = $worst_vr"
