@@ -24,7 +24,8 @@ PMOS lvt device is the quietest, but a PMOS input pair would leave only about
 0.2 V across its output-side device at ss_0C_1v71, so the lvt NMOS pair was
 kept and doubled to 16,000 um2 a side. The mirror load became two 20 um lvt
 devices in series, which halves its gm. xmbpot became forty strings of four
-units (W/L as before, sixteen times the area). The OTA_P tail halved to 4 uA.
+units (W/L as before, sixteen times the area), and still gives 0.98 to 1.00 uA
+over the corners. The OTA_P tail halved to 4 uA.
 
 The excess over the shot noise (see the note on the excess measure) is now
 0.30, 0.33 and 0.27 LSB at tt_27C_1v80, ss_0C_1v71 and ff_70C_1v89, and the
