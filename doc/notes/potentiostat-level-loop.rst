@@ -5,17 +5,17 @@ The first circuit that made vr held the replica stack in a loop. The replica's
 drain (d1) was fed by the 6 Mohm resistor and drove a native follower
 (nfet_03v3_nvt) whose source was vr, the replica's gate. The operating points
 and potentiostat_ac were clean, but a scratch transient on the schematic with a
-10 mV step on vdd at ss_0C_1v71 sent vr between 0.03 V and 1.32 V. Breaking the
-loop at the follower's gate gave a loop gain of 9 to 14, a crossover at 4 to
-8 kHz and a phase margin of -12 to -30 deg at tt, ss and ff. With 40 pF on d1
-the slow corner settled, but ff_70C_1v89 still grew into an oscillation of
-0.91 to 1.19 V within 8 ms.
+10 mV step on vdd at ss_0C_1v71 sent vr between 0.03 V and 1.32 V. With 40 pF
+added on d1, breaking the loop at the follower's gate gave a loop gain of 9 to
+14, a crossover at 4 to 8 kHz and a phase margin of -12 to -30 deg at tt, ss
+and ff. A 3 ms transient at the slow corner then looked settled, but
+ff_70C_1v89 grew into an oscillation of 0.91 to 1.19 V within 8 ms.
 
-The replica is fifty stacks of seventeen 20 um channels. Its drain current
-follows its gate only through the chain of inner node capacitances, which adds
-a lag near 1 kHz, and no on-chip capacitor could bring the loop's crossover
-below it. The follower's own flicker, which the loop had suppressed, also
-ruled out a plain follower.
+The replica is fifty stacks of seventeen 20 um channels, and its drain current
+follows its gate only through the chain of inner node capacitances. That is
+the likely source of the extra lag near 1 kHz. A crossover below it would need
+a capacitor of some nF on d1. The follower's own flicker, which the loop had
+suppressed, also ruled out a plain follower.
 
 The replica is now a diode (vq) with no loop around it, and a unity-gain OTA
 with large input devices drives vr. The same scratch transients (10 mV on vdd,
