@@ -70,11 +70,62 @@ Under mismatch (20 samples, ``--samples 20``) the Vpol error at 2.5 nA spans
 +3.44 mV at ff_70C_1v89 as mean minus and plus three sigma, with a sigma of
 0.13 mV at each corner.
 
-The whole converter now converts at the fast corner. ``signoff sim
-signoff/sokfoldslope.toml frame --corner ff_70C_1v89 --at isens=4e-9`` on the
-schematic counted 4 in the zero-current frame and 104 at 4 nA, an error of
-+0.34 LSB against the ideal 99.66, with 30.7 uA of supply current (10 min).
-At tt_27C_1v80 the same run counted 3 and 105, an error of +0.70 LSB against
-101.30, with 29.6 uA (11 min). The potentiostat draws 9.9 uA from vdd at
-tt_27C_1v80 besides its 1 uA bias current, from a scratch operating point of
-the schematic.
+The whole converter now converts at the fast corner. The table gives the
+short frames on the schematic from ``signoff sim signoff/sokfoldslope.toml
+frame --corner NAME --at isens=VALUE``, each run about 10 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Sensor current
+     - Zero frame
+     - Signal frame
+     - Ideal
+     - Error
+     - Supply current
+   * - tt_27C_1v80
+     - 1 nA
+     - 3
+     - 29
+     - 25.33
+     - +0.68 LSB
+     - 29.6 uA
+   * - tt_27C_1v80
+     - 4 nA
+     - 3
+     - 105
+     - 101.30
+     - +0.70 LSB
+     - 29.6 uA
+   * - ss_0C_1v71
+     - 1 nA
+     - 3
+     - 29
+     - 25.74
+     - +0.26 LSB
+     - 28.8 uA
+   * - ss_0C_1v71
+     - 4 nA
+     - 3
+     - 106
+     - 102.95
+     - +0.05 LSB
+     - 28.8 uA
+   * - ff_70C_1v89
+     - 1 nA
+     - 4
+     - 29
+     - 24.92
+     - +0.08 LSB
+     - 30.7 uA
+   * - ff_70C_1v89
+     - 4 nA
+     - 4
+     - 104
+     - 99.66
+     - +0.34 LSB
+     - 30.7 uA
+
+The potentiostat draws 9.9 uA from vdd at tt_27C_1v80 besides its 1 uA bias
+current, from a scratch operating point of the schematic.
