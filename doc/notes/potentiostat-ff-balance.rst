@@ -127,5 +127,9 @@ frame --corner NAME --at isens=VALUE``, each run about 10 min.
      - +0.34 LSB
      - 30.7 uA
 
+The zero-current short frame with 10 mismatch samples at ff_70C_1v89
+(``signoff sim signoff/sokfoldslope.toml zero_frame --corner ff_70C_1v89``)
+counted 3 to 4, with the residue between -8.3 and +3.9 mV.
+
 The potentiostat draws 9.9 uA from vdd at tt_27C_1v80 besides its 1 uA bias
 current, from a scratch operating point of the schematic.
