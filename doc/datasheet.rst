@@ -20,10 +20,12 @@ which keeps each ramp within 0.7 V. The integrator is never reset between
 folds, so the overshoot of each down-ramp carries into the next fold and only
 the last comparison reaches the count.
 
-This issue of the datasheet describes the first circuit on transistors. Every
-figure below comes from a simulation of the schematic, with junction areas and
-estimated wire loads, and names its run. No block is drawn yet, and the model
-of full conversions is not built yet.
+The core (integrator, bridge, reset switch, integrating capacitor and vcm
+filter) is drawn and extracted. The potentiostat, reference, comparator and
+drivers are simulated as schematics with junction areas and estimated wire
+loads. Every figure below names its run and says whether it comes from the
+schematic or the extracted core. The model of full conversions is not built
+yet.
 
 2 Pins
 ======
@@ -43,7 +45,9 @@ The analog top ``sokfoldslope`` has the following ports.
        electrode sits at vss
    * - vpol
      - in
-     - polarisation voltage, 0.6 V, from a source of 1 kohm or less
+     - polarisation voltage, 0.6 V, from a source of 1 kohm or less; the
+       pass-gate replica returns 0.09 to 0.15 uA out of the pin into the
+       source
    * - we
      - in/out
      - working electrode
@@ -130,7 +134,7 @@ After a fall of the sensor current, and after power-up with Ccell discharged,
 the pass current settles slowly, because only its excess charges Ccell. The
 host must wait the time below before the N0 frame and before the first
 conversion after a step. The waits were run by ``signoff sim
-signoff/sokfoldslope.toml potentiostat_settling`` at each corner, on the
+signoff/sokfoldslope.toml potentiostat_settling --corner CORNER`` on the
 schematic, and are the time for the pass current to come within 1 LSB
 (0.3 pA) of its final value.
 
@@ -145,31 +149,66 @@ schematic, and are the time for the pass current to come within 1 LSB
      - ff_70C_1v89
    * - 5 nA to zero
      - 100 nF
-     - 41 s
-     - 37 s
-     - 101 s
+     - 35.1 s
+     - 30.7 s
+     - 42.0 s
    * - 5 nA to zero
      - 1 uF
-     - 408 s
-     - 372 s
-     - 1008 s
+     - 351 s
+     - 306 s
+     - 420 s
    * - power-up
      - 100 nF
-     - 41 s
-     - 38 s
-     - 104 s
+     - 35.9 s
+     - 38.9 s
+     - 42.6 s
    * - power-up
      - 1 uF
-     - 413 s
-     - 377 s
-     - 1013 s
+     - 358 s
+     - 340 s
+     - 427 s
 
 The host must therefore wait 120 s per 100 nF of Ccell. Own rows of the
 sign-off configuration hold the simulation to 120 s at 100 nF and 1200 s at
 1 uF.
 
 N0 drifts with the pedestal and the junction leakage on WE over temperature,
-so it is valid at the temperature where it was taken.
+so it is valid at the temperature where it was taken. The table gives N0
+computed from the pass current at zero sensor current and Iref, printed by
+``signoff sim signoff/sokfoldslope.toml potentiostat_dc --corner CORNER`` on
+the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 14 16 16
+
+   * - Corner
+     - Pass current at zero
+     - Iref
+     - N0, full conversion
+     - N0, short frame
+   * - ss_0C_1v71
+     - 105.44 pA
+     - 4.9725 nA
+     - 347.43
+     - 2.714
+   * - tt_27C_1v80
+     - 109.36 pA
+     - 5.0535 nA
+     - 354.55
+     - 2.770
+   * - ff_70C_1v89
+     - 120.98 pA
+     - 5.1365 nA
+     - 385.91
+     - 3.015
+
+From ss_0C_1v71 to ff_70C_1v89, N0 drifts by 0.55 LSB per C of a full
+conversion (2^14 up-clocks) and 0.0043 LSB per C of the short frame. At the
+typical process alone the drift is 0.24 LSB per C from 0 to 27 C and 0.72 LSB
+per C from 27 to 70 C, so it is not linear. About half of the rise is junction
+leakage (7.5 pA at 70 C against 0.03 pA at 0 C) and the rest is the pedestal
+mirror.
 
 5 Characteristics
 =================
@@ -298,21 +337,34 @@ count, because the align phase and every fold end on the same comparator
 transition.
 
 The pass device is a wide lvt device over a stack of sixteen narrow ones on
-one gate. The stack acts as a self-cascode and gives gds/Id near 0.005 /V at
-Vds 0.2 V, where a single device gives 0.3 /V, so the fold charge does not
-depend on the voltage difference of sum and dump. vcm sits at 0.47 vdd to
-give the pass device those 0.2 V.
+one gate, whose inner nodes are shared diffusions without contacts to keep
+their junction leakage low. A regulated cascode (W 4 / L 20 lvt) sits between
+the stack and isns. Its small amplifier holds the stack's drain about
+nVt ln 27 above WE, so the pass current changes by at most 0.0003 /V with
+isns at the three corners, and the fold charge does not follow the voltage
+between sum and dump. vcm sits at 0.47 vdd to give the pass path 0.2 V.
 
-OTA_P has a DC gain near 3, set by a poly resistor between its output and its
-mirror node, so that its input noise reaches isns with little gain at the fold
-frequency. An on-chip 20 pF capacitor on WE bounds the WE pole when only the
-pad is connected.
+OTA_P has a DC gain near 3.5, set by a poly resistor from its output to vr,
+the gate level that the pass stack needs at about 2 nA. vr is made by fifty
+diode-connected replicas of the pass stack, fed from vdd through 6 Mohm and
+buffered by a unity-gain amplifier of 12 to 14 kohm output impedance. The
+balanced output then follows the pass device over process, temperature and
+supply, and the tail's noise cancels in OTA_P's mirror. Its input noise
+reaches isns with little gain at the fold frequency. An on-chip 20 pF
+capacitor on WE bounds the WE pole when only the pad is connected.
 
-The 5 nA reference and the pedestal are 200:1 and 50:1 cascoded PMOS mirrors
-of long series devices in strong inversion, which quarter the mirror noise
-power against weak inversion. The divider gives vcm and vth from one string
-and dump from a string of its own, so that the dump steps never reach vcm, and
-the integrator takes vcm through a 500 kohm and 2 pF filter.
+The 5 nA reference is a 200:1 cascoded PMOS mirror of long series devices in
+strong inversion, which quarters the mirror noise power against weak
+inversion. The pedestal is a copy of the reference branch mirrored 60:1 by
+NMOS devices onto WE. The divider gives vcm and vth from one string and dump
+from a string of its own, so that the dump steps never reach vcm, and the
+integrator takes vcm through a 500 kohm and 2 pF filter. The strings use wide
+poly units for matching, because sum - dump moves the fold charge.
+
+The integrator is a folded cascode with an lvt PMOS input pair of W 64 / L 6
+in weak inversion, sinks of W 8 / L 20 and a standard-Vt PMOS load, sized for
+an input offset near 1 mV rms. Its loads and cascodes leave the output at
+least 60 dB of gain from vth to vth + 0.75 V.
 
 The sum-side bridge switches and the inner reset device are minimum-size NMOS
 in a p-well tied to vcm, so that their junctions see almost no voltage. The
