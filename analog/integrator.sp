@@ -28,15 +28,15 @@ xppd    vbpc  vbpc  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 ad=0.12 a
 * ---------------------------------------------------------------------------
 
 xptail  tail  vbp   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ 2 uA, twice the bias diode
-xpinn   foldo inn   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ wide: weak inversion for gm and headroom
-xpinp   foldm inp   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=1 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ matched to xpinn
+xpinn   foldo inn   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=6 ad=18.6 as=18.6 pd=129 ps=129    $ 384 um2 for matching, W/L near 11 keeps weak inversion
+xpinp   foldm inp   tail  vdd sky130_fd_pr__pfet_01v8_lvt w=64  l=6 ad=18.6 as=18.6 pd=129 ps=129    $ matched to xpinn
 
 * ---------------------------------------------------------------------------
 * Folding sinks and NMOS cascodes
 * ---------------------------------------------------------------------------
 
-xnsinkm foldm ibias vss   vss sky130_fd_pr__nfet_01v8 w=2   l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 2 uA, long L for output resistance
-xnsinko foldo ibias vss   vss sky130_fd_pr__nfet_01v8 w=2   l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to xnsinkm
+xnsinkm foldm ibias vss   vss sky130_fd_pr__nfet_01v8 w=8   l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ 2 uA, 160 um2 for matching
+xnsinko foldo ibias vss   vss sky130_fd_pr__nfet_01v8 w=8   l=20 ad=2.32 as=2.32 pd=16.6 ps=16.6  $ matched to xnsinkm
 xncasm  mirr  vbnc  foldm vss sky130_fd_pr__nfet_01v8 w=4   l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ wide: small Vdsat, out down to vth
 xncaso  out   vbnc  foldo vss sky130_fd_pr__nfet_01v8 w=4   l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to xncasm
 
@@ -44,8 +44,8 @@ xncaso  out   vbnc  foldo vss sky130_fd_pr__nfet_01v8 w=4   l=1 ad=1.16 as=1.16 
 * PMOS low-voltage cascode mirror
 * ---------------------------------------------------------------------------
 
-xploadm mtop  mirr  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ wide: Vdsat well under its 0.25 V
-xploado otop  mirr  vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=4 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ matched to xploadm
+xploadm mtop  mirr  vdd   vdd sky130_fd_pr__pfet_01v8 w=16  l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6       $ standard Vt matches twice as well as lvt
+xploado otop  mirr  vdd   vdd sky130_fd_pr__pfet_01v8 w=16  l=8 ad=4.64 as=4.64 pd=32.6 ps=32.6       $ matched to xploadm
 xpcasm  mirr  vbpc  mtop  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ wide: small Vdsat, out up to vth + 0.75 V
 xpcaso  out   vbpc  otop  vdd sky130_fd_pr__pfet_01v8_lvt w=16  l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6   $ matched to xpcasm
 

@@ -97,44 +97,45 @@ xmbcmp  acmp   pg     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1 l=8 m=10 ad=0.29 
 xmccmp  ib_cmp ibias  acmp   vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=10 m=200 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmci
 
 * divider, vcm and vth
-* Seventeen equal units give vcm at 8/17 and vth at 5/17 of vdd.
+* Seventeen equal units give vcm at 8/17 and vth at 5/17 of vdd. The units are
+* 1.41 um wide, so the two strings match to about 0.4 mV.
 * dump has a string of its own, so its steps never reach vcm.
-xra1    vss    da1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ 42 kohm unit, 2.5 uA
-xra2    da1    da2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra3    da2    da3    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra4    da3    da4    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra5    da4    vth    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra6    vth    da6    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra7    da6    da7    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra8    da7    vcm    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra9    vcm    da9    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra10   da9    da10   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra11   da10   da11   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra12   da11   da12   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra13   da12   da13   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra14   da13   da14   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra15   da14   da15   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra16   da15   da16   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xra17   da16   vdd    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xra1    vss    da1    vss         sky130_fd_pr__res_high_po w=1.41 l=180                                 $ 42 kohm unit, 2.5 uA
+xra2    da1    da2    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra3    da2    da3    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra4    da3    da4    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra5    da4    vth    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra6    vth    da6    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra7    da6    da7    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra8    da7    vcm    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra9    vcm    da9    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra10   da9    da10   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra11   da10   da11   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra12   da11   da12   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra13   da12   da13   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra14   da13   da14   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra15   da14   da15   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra16   da15   da16   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xra17   da16   vdd    vss         sky130_fd_pr__res_high_po w=1.41 l=180
 
 * divider, dump
-xrd1    vss    db1    vss         sky130_fd_pr__res_high_po w=0.35 l=41                                  $ matches the vcm string
-xrd2    db1    db2    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd3    db2    db3    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd4    db3    db4    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd5    db4    db5    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd6    db5    db6    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd7    db6    db7    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd8    db7    dump   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd9    dump   db9    vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd10   db9    db10   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd11   db10   db11   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd12   db11   db12   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd13   db12   db13   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd14   db13   db14   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd15   db14   db15   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd16   db15   db16   vss         sky130_fd_pr__res_high_po w=0.35 l=41
-xrd17   db16   vdd    vss         sky130_fd_pr__res_high_po w=0.35 l=41
+xrd1    vss    db1    vss         sky130_fd_pr__res_high_po w=1.41 l=180                                 $ matches the vcm string
+xrd2    db1    db2    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd3    db2    db3    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd4    db3    db4    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd5    db4    db5    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd6    db5    db6    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd7    db6    db7    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd8    db7    dump   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd9    dump   db9    vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd10   db9    db10   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd11   db10   db11   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd12   db11   db12   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd13   db12   db13   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd14   db13   db14   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd15   db14   db15   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd16   db15   db16   vss         sky130_fd_pr__res_high_po w=1.41 l=180
+xrd17   db16   vdd    vss         sky130_fd_pr__res_high_po w=1.41 l=180
 
 * decoupling
 xcvcm   vcm    vss                sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                    $ 5 pF

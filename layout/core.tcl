@@ -192,18 +192,18 @@ proc place {def x y} {
 # Each unit: model w l gate left right ring. Units of one schematic device
 # share its nets and are merged by the extraction; dummies have every
 # terminal on their own rail.
-set pd {pfet_01v8_lvt 4 1 vdd vdd vdd vdd}
-set pa {pfet_01v8_lvt 4 1 vcmf foldm tail vdd}
-set pb {pfet_01v8_lvt 4 1 sum foldo tail vdd}
-set ld {pfet_01v8_lvt 4 4 vdd vdd vdd vdd}
-set lm {pfet_01v8_lvt 4 4 mirr mtop vdd vdd}
-set lo {pfet_01v8_lvt 4 4 mirr otop vdd vdd}
+set pd {pfet_01v8_lvt 8 6 vdd vdd vdd vdd}
+set pa {pfet_01v8_lvt 8 6 vcmf foldm tail vdd}
+set pb {pfet_01v8_lvt 8 6 sum foldo tail vdd}
+set ld {pfet_01v8 4 8 vdd vdd vdd vdd}
+set lm {pfet_01v8 4 8 mirr mtop vdd vdd}
+set lo {pfet_01v8 4 8 mirr otop vdd vdd}
 set cd {pfet_01v8_lvt 4 2 vdd vdd vdd vdd}
 set cm {pfet_01v8_lvt 4 2 vbpc mirr mtop vdd}
 set co {pfet_01v8_lvt 4 2 vbpc out otop vdd}
-set sd {nfet_01v8 1 4 vss vss vss vss}
-set sm {nfet_01v8 1 4 ibias foldm vss vss}
-set so {nfet_01v8 1 4 ibias foldo vss vss}
+set sd {nfet_01v8 4 20 vss vss vss vss}
+set sm {nfet_01v8 4 20 ibias foldm vss vss}
+set so {nfet_01v8 4 20 ibias foldo vss vss}
 set nd {nfet_01v8 2 1 vss vss vss vss}
 set nm {nfet_01v8 2 1 vbnc mirr foldm vss}
 set no {nfet_01v8 2 1 vbnc out foldo vss}
@@ -213,7 +213,8 @@ set rows [list \
           {pfet_01v8_lvt 1 2 vbp vbnc vdd vdd} \
           {pfet_01v8_lvt 0.42 2.5 vbpc vbpc vdd vdd} \
           {pfet_01v8_lvt 4 2 vbp tail vdd vdd} \
-          $pd $pa $pb $pb $pa $pa $pb $pb $pa $pd] \
+          $pd $pa $pb $pb $pa $pa $pb $pb $pa \
+          $pa $pb $pb $pa $pa $pb $pb $pa $pd] \
     [list $ld $lm $lo $lo $lm $lm $lo $lo $lm $ld] \
     [list $cd $cm $co $co $cm $cm $co $co $cm $cd] \
     [list {nfet_01v8 1 4 ibias ibias vss vss} \
