@@ -66,3 +66,8 @@ from ``signoff sim signoff/sokfoldslope.toml charge --corner CORNER
      - -1.2 to 3.1 mV (0 to 5 nA)
      - 0.040 to 0.221
      - 0.042 to 0.084
+
+With 10 samples at ff_70C_1v89 on the schematic
+(``signoff sim signoff/sokfoldslope.toml leakage --corner ff_70C_1v89 -j 2
+--samples 10 --schematic``) sum - vcm spans -0.7 to 1.9 mV and the leakage
+into sum 1.6 to 19.4 fA, against 5.0 to 120.7 fA before.
