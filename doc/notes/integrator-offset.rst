@@ -62,10 +62,25 @@ from ``signoff sim signoff/sokfoldslope.toml charge --corner CORNER
      - -1.2 to 2.8 mV (0 and 2.5 nA)
      - 0.040 to 0.249
      - 0.023 to 0.083
+   * - ss_0C_1v71
+     - -1.3 to 3.4 mV (0 to 5 nA)
+     - 0.115 to 0.249
+     - 0.035 to 0.131
    * - ff_70C_1v89
      - -1.2 to 3.1 mV (0 to 5 nA)
      - 0.040 to 0.221
      - 0.042 to 0.084
+
+The spread still misses its limit at ss_0C_1v71 in two samples (3 and 5,
+0.131 and 0.123 fC), where sum - dump is +1.8 to +3.4 mV. In every run
+sum - dump rises by about 1 mV from 0 to 5 nA, and at ss_0C_1v71 the
+residual follows it more steeply than at the other corners. The same two
+samples sit at the top of the range at every corner, which points to a
+common draw in the integrator or the strings rather than to the corner.
+This is not fixed yet. The next step is to split sum - dump in samples 3
+and 5 between the integrator's offset and the strings, and then to enlarge
+the device that dominates (the load is held by the mirror pole, the pair
+by its input capacitance).
 
 With 10 samples at ff_70C_1v89 on the schematic
 (``signoff sim signoff/sokfoldslope.toml leakage --corner ff_70C_1v89 -j 2
