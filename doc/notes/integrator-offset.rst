@@ -44,7 +44,9 @@ L 8. The standard-Vt load keeps its drain at the old voltage, because the
 cascode gate (vbpc) sets it, and matches twice as well as lvt. Its area is
 held at 128 um2 because its gate capacitance sets the mirror pole. The
 estimated offset is 1.1 mV rms, and the follower offsets of five samples
-went from -7.1 to 3.0 mV down to -2.5 to 0.5 mV.
+went from -7.1 to 3.0 mV down to -2.5 to 0.5 mV. The same scratch
+operating point at tt_27C_1v80 draws 7.6 uA from vdd with the 1 uA bias
+input, against 7.5 uA before, because the longer sinks carry 2.3 uA.
 
 The divider strings were widened at the same time (see the note on the
 matching of the divider strings). The figures below are on the schematic,
