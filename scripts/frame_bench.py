@@ -45,7 +45,6 @@ def build_deck(root, header, netlist, sensor_current):
         f".include {header}",
         f".include {netlist}",
         f".param sensor_current={sensor_current!r}",
-        f".include {root / 'analog' / 'core.sp'}",
         f".include {root / 'analog' / 'sokfoldslope.sp'}",
         body,
         ".end",
