@@ -58,10 +58,14 @@ ipol     0      vpol   {0.6/1k}
 rpol     vpol   0      1k
 xpot     vpol we isns_pot ib_pot vdd 0 potentiostat
 
-* reference, pedestal and pass current ammeters
+* reference and pass current ammeters
 vamref   iref_ref iref   0
-vamped   we       we_ref 0
 vampass  isns_pot isns   0
+
+* The pedestal is read across 1 ohm. A zero-volt ammeter here rang
+* numerically at the reset edge on the extracted core and stopped the run
+* with "timestep too small" while every node voltage stayed put.
+rped     we       we_ref 1
 
 xcore    isns iref dump vcm vint vint up up_b dn dn_b rst rst_b ib_int vdd 0 core
 xcmp     vint vth vdd cmp ib_cmp vdd 0 comparator
@@ -97,11 +101,16 @@ set low1n = 1e9
 set high1n = -1e9
 set low1u = 1e9
 set high1u = -1e9
+set cint = 0
 let up = 256u
 let first = 1420
+let ramp_start = 1500
+let ramp_end = 3900
 
+* 5 nA runs first at each Ccell, because its up-ramp gives the integrating
+* capacitance for all three currents
 foreach cap 1n 1u
-  foreach point 0 1 2
+  foreach point 2 1 0
 
     * ---------------------------------------------------------------------
     * Fold at one current and Ccell
@@ -127,7 +136,7 @@ foreach cap 1n 1u
     * of the WE junctions (about 19 pA at ff_70C_1v89).
     op
     let iref = i(vamref)
-    let iped = i(vamped)
+    let iped = v(we) - v(we_ref)
     let ipass = -i(vampass)
     if iped < 10p or iref < 1n or ipass < iped
       echo "charge error: operating point failed at Ccell $cap, point $point"
@@ -159,16 +168,41 @@ foreach cap 1n 1u
       quit 1
     end
 
+    * -----------------------------------------------------------------------
+    * Integrating capacitance from the up-ramp, 150 to 390 us
+    * -----------------------------------------------------------------------
+    * The extracted core has no unit capacitors to read and adds about
+    * 100 fF between sum and bot, so the capacitance is the pass current over
+    * the slope of the held voltage. It is taken at 5 nA, where a leakage of
+    * 1 pA moves it by only 0.02 %, and the 2.5 nA ramp must agree with it.
+    let held = v(vint) - v(xcore.sum)
+    let rise = held[ramp_end] - held[ramp_start]
+    let window = time[ramp_end] - time[ramp_start]
+    if rise <= 0
+      echo "charge error: held voltage does not ramp up at Ccell $cap, point $point"
+      quit 1
+    end
+    let ramp = $ipass * window / rise
+    if $point = 2
+      set cint = "$&ramp"
+    end
+    let deviation = abs(ramp / $cint - 1)
+    if $cint < 1.6p or $cint > 2.5p
+      echo "charge error: integrating capacitance read as $cint F"
+      quit 1
+    end
+    if $point = 1 and deviation > 1e-3
+      echo "charge error: the 2.5 nA ramp gives $&ramp F against $cint F"
+      quit 1
+    end
+
     * Every fold starts in hold at 142 us and ends in hold 4 us after its
     * last down clock. The charge is referred to the pass current with isns on
     * dump, so a change of the pass current while isns is on sum stays in it.
-    let cint = @c.xcore.xcint1.c1[capacitance] + @c.xcore.xcint2.c1[capacitance]
-    let cint = cint + @c.xcore.xcint3.c1[capacitance] + @c.xcore.xcint4.c1[capacitance]
-    let held = v(vint) - v(xcore.sum)
-    let charge = cint * (held[$stop] - held[first])
+    let charge = $cint * (held[$stop] - held[first])
     let ideal = $ipass * up - $iref * $down
     let residual = (charge - ideal) * 1e15
-    echo "Ccell $cap, Is $sensor A, pass $ipass A, Iped $iped A, Iref $iref A, sum - dump $sum_dump mV, residual $&residual fC"
+    echo "Ccell $cap, Is $sensor A, pass $ipass A, Iped $iped A, Iref $iref A, sum - dump $sum_dump mV, ramp $&ramp F, residual $&residual fC"
 
     let magnitude = abs(residual)
     if magnitude > $worst

@@ -32,6 +32,12 @@ rhold    hold_s  hold_i 100
 xbhold   hold_i  0 0 vdd vdd hold   sky130_fd_sc_hd__buf_1
 xihold   hold_i  0 0 vdd vdd hold_b sky130_fd_sc_hd__inv_1
 
+* up of the measured core, on after the hold window for the capacitance
+vramp    ramp_s  0 pwl(0 0 262u 0 262.005u {vdd})
+rramp    ramp_s  ramp_i 100
+xbramp   ramp_i  0 0 vdd vdd ramp   sky130_fd_sc_hd__buf_1
+xiramp   ramp_i  0 0 vdd vdd ramp_b sky130_fd_sc_hd__inv_1
+
 * up held on for the scale check
 vscale   scale_s 0 {vdd}
 rscale   scale_s scale_i 100
@@ -70,8 +76,11 @@ cw_dump  dump   0      10f
 * Core at hold
 * ---------------------------------------------------------------------------
 
-xpath    isns iref dump vcm ib vdd holdpath
-xcore    isns iref dump vcm vint vint hold hold_b hold hold_b hold hold_b ib vdd 0 core
+* The pass current is read on its way into the core, because from 262 us it
+* ramps the integrator and gives its capacitance.
+xpath    pass iref dump vcm ib vdd holdpath
+vampass  pass isns 0
+xcore    isns iref dump vcm vint vint ramp ramp_b hold hold_b hold hold_b ib vdd 0 core
 
 * ---------------------------------------------------------------------------
 * Scale check: 10 pA drawn out of sum through S3
@@ -101,10 +110,10 @@ let last  = 520
 foreach level 0.5 0.7 0.9 1.1 1.3
   alterparam level = $level
   reset
-  save vint vint_s xcore.sum vcm vdio_hi#branch vdio_lo#branch
-  tran 0.5u 260u
+  save vint vint_s xcore.sum vcm vdio_hi#branch vdio_lo#branch vampass#branch
+  tran 0.5u 290u
   let ended = time[length(time) - 1]
-  if ended < 259u
+  if ended < 289u
     echo "leakage error: transient stopped early at vint $level V"
     quit 1
   end
@@ -122,10 +131,28 @@ foreach level 0.5 0.7 0.9 1.1 1.3
     quit 1
   end
 
+  * ---------------------------------------------------------------------
+  * Integrating capacitance from the pass current, 270 to 285 us
+  * ---------------------------------------------------------------------
+  * The extracted core has no unit capacitors to read and adds about 100 fF
+  * between sum and bot, so the capacitance is the charge that the pass
+  * current draws out of sum over the rise of the held voltage.
+  linearize vint vint_s xcore.sum vcm vampass#branch
+  let held = v(vint) - v(xcore.sum)
+  let rise = held[570] - held[540]
+  let drawn = -mean(vampass#branch[540,570]) * (time[570] - time[540])
+  if drawn < 10f or rise <= 0
+    echo "leakage error: no capacitance ramp at vint $level V"
+    quit 1
+  end
+  let cint = drawn / rise
+  echo "integrating capacitance from the ramp: $&cint F"
+  if cint < 1.6p or cint > 2.5p
+    echo "leakage error: integrating capacitance out of range"
+    quit 1
+  end
+
   * slopes over the hold window, on a 0.5 us grid
-  linearize vint vint_s xcore.sum vcm
-  let cint = @c.xcore.xcint1.c1[capacitance] + @c.xcore.xcint2.c1[capacitance]
-  let cint = cint + @c.xcore.xcint3.c1[capacitance] + @c.xcore.xcint4.c1[capacitance]
   let window = time[last] - time[first]
 
   let scale_fa = -cint * (v(vint_s)[last] - v(vint_s)[first]) / window * 1e15
