@@ -68,9 +68,10 @@ samples. The table gives the three worst samples at their worst level.
      - +3.99 mV
      - -81.7 fA
 
-The leakage follows sum - vcm at about -22 fA/mV, twice the -10.4 fA/mV of
-the schematic given in the note on leakage into sum under mismatch, so the
-drawn sum-side junctions leak about twice as much as the schematic's. The
+The leakage follows sum - vcm at -21 to -23 fA/mV, twice the -10.4 fA/mV
+of the schematic given in the note on leakage into sum under mismatch. In
+the extracted netlist the dummy's source alone has 0.73 um2 of diffusion on
+sum, against 0.122 um2 in the schematic. The
 margin rests on the integrator's offset of these draws, which stays within
 4.2 mV, while the schematic samples of that note reached 11 mV. An offset
 above about 4.5 mV would exceed the limit on the extracted core. The
