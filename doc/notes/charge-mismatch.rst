@@ -37,6 +37,11 @@ ff_70C_1v89 a term that hardly changes with current follows the offset at
 0.5 to 0.9 fC/mV, which points to the off lvt switches S2 and S4 conducting
 between the sum side and dump, in proportion to sum - dump.
 
-This is not fixed. The integrator's offset, the match of the two strings or
-the switches must change, and they belong to the integrator, the reference
-and the bridge.
+The pass stack then got a regulated cascode, and the integrator and the
+divider strings were resized for matching (see the notes on the pass
+device's output conductance, the integrator's offset and the divider
+strings). On the extracted core, ``signoff sim signoff/sokfoldslope.toml
+charge --corner CORNER -j 2 --samples 5`` then gave residuals of 0.036 to
+0.236, 0.045 to 0.281 and 0.064 to 0.240 fC and spreads of 0.005 to 0.032,
+0.009 to 0.057 and 0.007 to 0.040 fC at tt_27C_1v80, ss_0C_1v71 and
+ff_70C_1v89.

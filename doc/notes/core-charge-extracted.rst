@@ -62,6 +62,6 @@ ff_70C_1v89    +0.047 fC   +0.081 fC   +0.143 fC   0.096 fC
 These are estimates from copies of the testbench, not the testbench's own
 figures. The spread at ff_70C_1v89 leaves 4 aC to the limit of the
 specification, and no correction of this kind is exact to better than a few
-aC. The testbench's own figures cannot be taken on the extracted core until
-it reads the capacitance of the extracted core and its pedestal ammeter no
-longer stops the run.
+aC. The testbench now measures the capacitance of the extracted core and reads
+the pedestal across a 1 ohm resistor (see the note on the charge testbench
+on the extracted core), and its own figures replace these estimates.

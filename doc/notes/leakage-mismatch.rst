@@ -28,6 +28,7 @@ table gives the two worst samples.
      - 100.1 fA
 
 The offset of the integrator, 5.4 mV rms across these samples, is the
-cause. The budget allowed 2 mV on these junctions. This is not fixed. The
-integrator's offset or the well bias must change, and both belong to the
-integrator and bridge.
+cause. The budget allowed 2 mV on these junctions. The integrator was then resized for
+matching (see the note on the integrator's offset). On the extracted core,
+``signoff sim signoff/sokfoldslope.toml leakage --corner ff_70C_1v89 -j 2
+--samples 10`` gave 6.0 to 62.0 fA, and 1.4 fA with nominal devices.
