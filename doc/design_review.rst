@@ -12,7 +12,10 @@ sokfoldslope design review
 The plan was reviewed before any design work by reading and arithmetic, with
 no simulation, to find faults that could be shown with a concrete failing case.
 A second reading of the plan found four more cases (S1 to S4), each checked
-against the first circuit by the shortest simulation that could show it. No
+against the first circuit by the shortest simulation that could show it. A
+review of the first circuit's netlists, benches and CI run found ten more
+(R12 to R21). R18 to R21 came from reading alone, and the runs named in
+their rows confirmed each of them. No
 limit of the specification was eased to resolve any of them.
 
 2 Findings
@@ -120,11 +123,11 @@ stands and the test or run that covers it.
        the noise at low frequency, and the pass device's own noise, outside
        the budget.
      - serious
-     - Still open. potentiostat_ac integrates the isns .noise spectrum from
-       1 Hz to 10 kHz, weighted by the window train at 2.5 nA, and gives
-       1.19 LSB on the schematic at tt_27C_1v80 against the potentiostat's 0.40 LSB share.
-       OTA_P must be resized.
-     - isns_code_noise and model_code_noise (both pending)
+     - potentiostat_ac integrates the isns .noise spectrum from 1 Hz to
+       10 kHz, weighted by the window train at 2.5 nA. The first circuit
+       gave 1.19 LSB. After R12 and R13 the potentiostat's excess over the
+       pass stack's channel noise is 0.27 to 0.33 LSB on the schematic.
+     - isns_excess_noise, model_code_noise (pending)
    * - S2
      - The plan let N0 be taken with the sensor unpolarised by lowering vpol.
        The NMOS pass device can only source current, so WE is left to the
@@ -159,3 +162,119 @@ stands and the test or run that covers it.
        over the corners and the mismatch run. The rule stands in the
        datasheet's section on the model.
      - model_conversion_time (pending)
+   * - R12
+     - OTA_P's balanced output was vdd minus the Vsg of its PMOS load, while
+       the pass gate needs Vpol plus the Vgs of the pass device. At
+       ff_70C_1v89 WE sat 130 mV above Vpol, the loop gain fell below 1 and
+       the frame stopped at its operating-point check. vdd ripple reached the
+       pass gate one to one, about 75 pA of isns per mV at 2.5 nA.
+     - serious
+     - The gain resistor returns OTA_P's output to vr, the gate level of
+       fifty replicas of the pass stack at about 2 nA each, driven by a
+       unity-gain buffer of 12 to 14 kohm against the 74 kohm resistor. On
+       the schematic |WE - Vpol| is at most 30.6 mV over 0.1 to 5 nA at every
+       corner, the phase margin is at least 103.5 deg, and vdd reaches isns
+       at 4.5 to 6.1 pA/mV at 10 Hz.
+     - we_error, potentiostat_stability, short_frame at ff_70C_1v89,
+       vr_buffer_stability
+   * - R13
+     - The isns noise row held the sensor's own shot noise, which the pass
+       device's channel noise carries above the loop crossover, to the
+       potentiostat's 0.40 LSB share, and the bias chain's flicker reached
+       the pass gate because the gain resistor spoiled the mirror's
+       cancellation of tail noise.
+     - serious
+     - The row now holds the excess over the pass stack's channel noise,
+       taken device by device from ngspice's noise contributions, never
+       more than 2q(Is + Iped). With R12's level the tail noise cancels
+       again, the input pair is four times larger and the mirror load is
+       two devices in series. The excess is 0.27 to 0.33 LSB on the
+       schematic, with isns_code_noise printed beside it.
+     - isns_excess_noise
+   * - R14
+     - The threshold-noise bench fed vcm, dump and vth from ideal sources
+       through 50 kohm, so the divider's and the vcm filter's noise was
+       missing.
+     - moderate
+     - The bench takes the levels from the reference block. The divider
+       adds 26 uV against 131 uV from the integrator at tt_27C_1v80.
+     - threshold_noise
+   * - R15
+     - The residual-charge spread was 0.071 fC on the schematic against
+       0.1 fC, and extraction adds capacitance on sum and on the switch
+       wiring.
+     - moderate
+     - The charge bench runs on the extracted core and measures the
+       integrating capacitance in the same run, because the extracted
+       netlist has no schematic capacitors to read and adds about 100 fF
+       between sum and bot.
+       With nominal devices the extracted core gives 0.068 to 0.080 fC of
+       residual and 0.021 to 0.034 fC of spread over the three corners
+       (before the integrator resize of R18).
+     - residual_charge, residual_charge_spread
+   * - R16
+     - The pass current at zero sensor current held about 19 pA of junction
+       leakage at ff_70C_1v89 beside the 100 pA pedestal, so N0 taken at one
+       temperature was wrong at another.
+     - moderate
+     - The inner nodes of the pass stack are shared, uncontacted diffusions
+       and the cascode is narrow, which cut the pass path's leakage at
+       ff_70C_1v89 from 18.9 to 6.0 pA. The pedestal stack keeps its
+       junctions, because the settling transient stopped without them. N0
+       drifts by 0.55 LSB per C of a full conversion from ss_0C_1v71 to
+       ff_70C_1v89, and the datasheet gives it.
+     - potentiostat_dc (n0_full_lsb, n0_short_lsb), datasheet section 4
+   * - R17
+     - The frame command ran its two ngspice processes in series and every
+       transient to 460 us, so at ss_0C_1v71 and 4 nA it passed its 30
+       minutes in CI and gave no value.
+     - serious
+     - The two processes run at the same time and each transient stops at
+       the first falling clock edge after done, or as soon as WE leaves
+       Vpol by 0.1 V. The counts are unchanged.
+     - short_frame_typical, short_frame
+   * - R18
+     - sum sits at vcmf plus the integrator's offset and dump on a second
+       string, and the pass current followed its drain by up to 0.018 /V,
+       so mismatch moved the fold charge with current. The first runs with
+       five samples gave spreads of 0.19 to 0.52 fC.
+     - serious
+     - The pass stack has a regulated cascode on isns (gds/Id at most
+       0.0003 /V at the three corners). The integrator was resized for
+       matching (input pair W 64 / L 6, sinks W 8 / L 20, standard-Vt load
+       W 16 / L 8, about 1.1 mV rms of offset against 5 mV), and the divider
+       strings use wider units.
+       On the extracted core, five samples a corner give at most 0.281 fC
+       of residual and 0.057 fC of spread.
+     - residual_charge_mismatch, residual_charge_spread_mismatch,
+       pass_output_conductance
+   * - R19
+     - The integrator's offset biases the sum-side junctions against the
+       p-well at vcm, and the leakage bench took ideal levels. Ten samples
+       gave up to 121 fA at ff_70C_1v89.
+     - moderate
+     - The bench takes its levels from the reference and the potentiostat,
+       and the integrator's offset was cut as in R18.
+       On the extracted core ten samples give 6.0 to 62.0 fA at
+       ff_70C_1v89. The extraction puts 0.73 um2 of the dummy's diffusion
+       on sum, so the leakage follows sum - vcm at about 22 fA/mV.
+     - leakage, leakage_mismatch
+   * - R20
+     - The PMOS cascode bias left the integrator's output a ceiling near
+       vdd - 0.53 V, under the top of the largest fold's ramp at the fast,
+       hot, low-supply crossing, and no bench looked there.
+     - moderate
+     - The PMOS load and cascodes are wider and the cascode bias diodes
+       shorter. integrator_ac measures the gain with the output at vth and
+       at vth + 0.75 V, at least 60 dB at every corner and at the crossing.
+      
+       On the extracted core the worse of the two is 68.3 to 72.0 dB over
+       the corners and 69.1 dB at the crossing.
+     - ota_swing_gain
+   * - R21
+     - Two sizing comments in the reference were wrong: the pedestal mirror
+       is 60:1 (83 pA by geometry, 100 to 115 pA simulated with
+       drain-induced barrier lowering) and the bias resistor is 126 kohm.
+     - minor
+     - The comments were corrected.
+     - none needed

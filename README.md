@@ -33,38 +33,40 @@ through d_cosim.
 
 ## 2 Results
 
-The table gives the main figures of the first circuit. Every figure comes
-from the schematic (junction areas and estimated wire loads, no layout), at
-tt_27C_1v80 unless the row says otherwise, from the run named in its last
-column. The sokfoldslope datasheet, section 5, has all corners.
+The table gives the main figures. The core (integrator, bridge, reset
+switch, capacitors and vcm filter) is drawn, and every run below simulates its
+extracted netlist. The potentiostat, reference and comparator are schematics
+with junction areas and estimated wire loads. Figures are at tt_27C_1v80
+unless the row says otherwise, from the run named in its last column. The
+sokfoldslope datasheet, section 5, has all corners.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit | Source, run |
 |---|---|---|---|
-| Short frame error at 1 nA and 4 nA | +0.68, +0.70 LSB | ±2 LSB | `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=1e-9,4e-9` |
-| Short frame error at ss_0C_1v71 | +0.26, +0.05 LSB | ±3 LSB | same, `--corner ss_0C_1v71` |
-| Supply current | 27.5 uA | 60 uA | frame, as above |
-| Zero-current short frame, 10 mismatch samples | 3 to 4 | 1 or more | `signoff sim signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80` |
-| Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.150 mV rms | 0.6 mV | `signoff sim ... noise --corner tt_27C_1v80` |
-| Residual charge per fold, spread over 0 to 5 nA | 0.080 fC, 0.071 fC | 1 fC, 0.1 fC | `signoff sim ... charge --corner tt_27C_1v80` |
-| Integrator OTA gain, phase margin at ss_0C_1v71 | 64.1 dB, 85.5 deg | 60 dB, 60 deg | `signoff sim ... integrator_ac --corner ss_0C_1v71` |
-| Integrator loop phase margin | 58.7 deg | 45 deg | `signoff sim ... integrator_loop --corner tt_27C_1v80` |
-| Leakage into sum at ff_70C_1v89 | 4.96 fA | 100 fA | `signoff sim ... leakage --corner ff_70C_1v89` |
-| Potentiostat phase margin | 108.4 deg; no crossover at ff_70C_1v89 | 45 deg | `signoff sim ... potentiostat_ac --corner tt_27C_1v80` |
-| isns noise in the count at 2.5 nA (.noise estimate) | 1.19 LSB rms | 0.40 LSB (own share) | potentiostat_ac, as above |
+| Short frame error at 4 nA | +0.70 LSB | ±2 LSB | extracted core, `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9` |
+| Short frame error at ff_70C_1v89, 1 and 4 nA | +0.08, +0.34 LSB | ±3 LSB | schematic core, before the core was drawn; same command |
+| Supply current | 29.5 uA | 60 uA | extracted core, frame as above |
+| Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | extracted core, `signoff sim ... noise --corner tt_27C_1v80` |
+| Residual charge and its spread, 5 mismatch samples | at most 0.236 fC, 0.032 fC | 1 fC, 0.1 fC | extracted core, `signoff sim ... charge --corner tt_27C_1v80 -j 2 --samples 5` |
+| Integrator OTA gain, phase margin at ss_0C_1v71 | 72.6 dB, 70.7 deg | 60 dB, 60 deg | extracted core, `signoff sim ... integrator_ac --corner ss_0C_1v71` |
+| Integrator loop phase margin | 57.1 deg | 45 deg | extracted core, `signoff sim ... integrator_loop --corner tt_27C_1v80` |
+| Leakage into sum at ff_70C_1v89, 10 mismatch samples | at most 62.0 fA | 100 fA | extracted core, `signoff sim ... leakage --corner ff_70C_1v89 -j 2 --samples 10` |
+| Potentiostat phase margin, worst corner | 103.5 deg | 45 deg | schematic, `signoff sim ... potentiostat_ac --corner ss_0C_1v71` |
+| Potentiostat excess isns noise in the count at 2.5 nA (.noise estimate) | 0.298 LSB rms | 0.40 LSB (own share) | schematic, potentiostat_ac at tt_27C_1v80 |
+| WE error over 0.1 to 5 nA, worst corner | 30.6 mV | 50 mV (own row) | schematic, `signoff sim ... potentiostat_dc --corner ff_70C_1v89` |
 
 Figures not met stand in `signoff/pending` with their reasons, together with
 the parts not built yet: the model of full conversions, the logic bench,
-reset test and flow, the drawn core and the planted faults.
+reset test and flow, and the planted faults of the model and the logic.
 
 ## 3 Use
 
 Two commands are needed on a machine with the kit under `$PDK_ROOT`, ngspice
-45 with d_cosim and Icarus Verilog:
+45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout:
 
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing both counts, the ideal and the error |
-| `make test` | unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | builds the drawn core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
@@ -78,9 +80,10 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: potentiostat, reference, bridge, integrator, core, comparator, and the analog top `sokfoldslope` |
+| `layout/` | Magic Tcl script of the drawn core (`make layout`), and the script of its picture |
 | `rtl/` | `fold_sequencer` and its d_cosim wrapper |
 | `bench/` | ngspice decks, one a bench, and the shared frame circuit |
 | `scripts/` | the frame command bench and its arithmetic |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | unit tests of the frame arithmetic |
+| `tests/` | unit tests of the frame arithmetic and frame command, and planted faults under `tests/faults/` |
