@@ -213,122 +213,316 @@ mirror.
 5 Characteristics
 =================
 
-The table gives the figures of the first circuit. Each comes from the schematic
-by ``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench
-named, and an empty cell was not run or not measured.
+The table gives the figures at the three corners. Each comes from
+``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench
+named (with ``-j 2 --samples N`` for the mismatch rows and ``--at isens=...``
+for the frame). Figures marked extracted simulate the drawn core's extracted
+netlist with the other blocks as schematics. The frames marked schematic core
+were run before the core was drawn and before the integrator was resized for
+matching. The potentiostat rows are schematic. An empty cell was not run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 12 12 12 12
+   :widths: 36 12 12 12 12 10
 
-   * - Figure (bench)
+   * - Figure (bench, source)
      - Limit
      - tt_27C_1v80
      - ss_0C_1v71
      - ff_70C_1v89
      - Unit
-   * - Short frame error at 1 nA (frame)
+   * - Short frame error at 1 nA (frame, schematic core)
      - ±2 typical, ±3
      - +0.68
      - +0.26
-     - not measured
+     - +0.08
      - LSB
-   * - Short frame error at 4 nA (frame)
+   * - Short frame error at 4 nA (frame, schematic core)
      - ±2 typical, ±3
      - +0.70
      - +0.05
-     - not measured
+     - +0.34
      - LSB
-   * - Iref (frame)
-     -
-     - 5.054
-     - 4.973
-     -
-     - nA
-   * - Supply current (frame)
-     - 60
-     - 27.5
-     - 26.8
-     -
+   * - Short frame error at 4 nA (frame, extracted core)
+     - ±2 typical, ±3
+     - +0.70
+     - 
+     - 
+     - LSB
+   * - Supply current (frame, extracted core)
+     - 60 typical
+     - 29.5
+     - 
+     - 
      - uA
-   * - Short-frame N0, 10 mismatch samples (zero_frame)
-     - 1 or more
-     - 3 to 4
-     -
-     -
-     - count
-   * - Threshold noise, 30 Hz to 1 MHz (noise)
+   * - Supply current (frame, schematic core)
+     - 60 typical
+     - 29.6
+     - 28.8
+     - 30.7
+     - uA
+   * - Threshold noise, 30 Hz to 1 MHz (noise, extracted)
      - 0.6
-     - 0.150
-     - 0.146
-     - 0.159
+     - 0.168
+     - 0.154
+     - 0.193
      - mV rms
-   * - Residual charge per fold (charge)
+   * - Residual charge, nominal (charge, extracted)
      - 1
-     - 0.080
-     - 0.101
-     - 0.147
+     - 0.120
+     - 0.098
+     - 0.139
      - fC
-   * - Residual charge spread, 0 to 5 nA (charge)
+   * - Residual charge spread, nominal (charge, extracted)
      - 0.1
-     - 0.071
-     - 0.048
-     - 0.054
+     - 0.019
+     - 0.027
+     - 0.031
      - fC
-   * - Integrator OTA gain (integrator_ac)
+   * - Residual charge, worst of 5 samples (charge, extracted)
+     - 1
+     - 0.236
+     - 0.281
+     - 0.240
+     - fC
+   * - Residual charge spread, worst of 5 samples (charge, extracted)
+     - 0.1
+     - 0.032
+     - 0.057
+     - 0.040
+     - fC
+   * - Integrator OTA gain (integrator_ac, extracted)
      - 60 at ss
-     - 65.8
-     - 64.1
-     -
+     - 75.1
+     - 72.6
+     - 77.2
      - dB
-   * - Integrator OTA phase margin (integrator_ac)
+   * - Integrator OTA phase margin (integrator_ac, extracted)
      - 60 at ss
-     - 84.9
-     - 85.5
-     -
+     - 68.9
+     - 70.7
+     - 67.2
      - deg
-   * - Integrator loop phase margin (integrator_loop)
+   * - OTA gain at vth and vth + 0.75 V, worse (integrator_ac, extracted)
+     - 60 own
+     - 70.6
+     - 68.3
+     - 72.0
+     - dB
+   * - Integrator loop phase margin (integrator_loop, extracted)
      - 45
-     - 58.7
-     - 59.9
-     - 58.5
+     - 57.1
+     - 59.0
+     - 55.3
      - deg
-   * - Leakage into sum (leakage)
+   * - Leakage into sum, nominal (leakage, extracted)
      - 100 at ff
-     - 0.04
-     -
-     - 4.96
+     - 
+     - 
+     - 1.4
      - fA
-   * - Potentiostat phase margin (potentiostat_ac)
+   * - Leakage into sum, worst of 10 samples (leakage, extracted)
+     - 100 at ff
+     - 
+     - 
+     - 62.0
+     - fA
+   * - Potentiostat phase margin, worst case (potentiostat_ac)
      - 45
-     - 108.4
-     - 107.7
-     - no crossover
+     - 106.1
+     - 103.5
+     - 108.6
      - deg
-   * - isns noise in the count at 2.5 nA (potentiostat_ac)
-     - 0.40 own
-     - 1.19
-     -
-     -
-     - LSB rms
-   * - Vpol error, 3 sigma of 20 samples (potentiostat_dc)
-     - reported
-     - -1.9
-     - -53.9
-     - +69.5
+   * - Largest abs(WE - Vpol), 0.1 to 5 nA (potentiostat_dc)
+     - 50 own
+     - 21.7
+     - 15.6
+     - 30.6
      - mV
+   * - Vpol error at 2.5 nA, mean ± 3 sigma of 20 samples (potentiostat_dc)
+     - reported
+     - -1.29 to -0.54
+     - -4.51 to -3.73
+     - +2.68 to +3.44
+     - mV
+   * - Pass current gds/Id near Vds 0.2 V (potentiostat_dc)
+     - 0.002 own
+     - 0.00021
+     - 0.00028
+     - 0.00014
+     - /V
+   * - Pedestal current (potentiostat_dc)
+     - 50 own, minimum
+     - 103.1
+     - 99.3
+     - 114.6
+     - pA
+   * - vdd to isns at 10 Hz and 2.6 kHz, 2.5 nA (potentiostat_ac)
+     - reported
+     - 5.2, 3.4
+     - 6.1, 3.7
+     - 4.5, 3.0
+     - pA/mV
+   * - isns noise in the count at 2.5 nA (potentiostat_ac)
+     - reported
+     - 0.507
+     - 0.519
+     - 0.503
+     - LSB rms
+   * - Potentiostat excess over the pass stack's channel noise (potentiostat_ac)
+     - 0.40 own
+     - 0.298
+     - 0.333
+     - 0.268
+     - LSB rms
 
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
 and its error is taken against 128 Is / Iref with the Iref measured in the
-same run. At ff_70C_1v89 the frame stops at its operating-point check,
-because OTA_P leaves WE at 0.73 V (section 7).
+same run. The zero-current frame counts 3 to 4 over 10 mismatch samples at
+tt_27C_1v80 (schematic core) and at ff_70C_1v89 (schematic core, potentiostat
+as now). The CI run of the whole sign-off repeats every row on the extracted
+core.
 
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
 in the count, which integrates the .noise spectrum of isns from 1 Hz to
-10 kHz at 2.5 nA, weighted by the 64 up windows of 256 us every 388 us.
+10 kHz at 2.5 nA, weighted by the 64 up windows of 256 us every 388 us. The
+potentiostat's excess takes away, at each frequency, the pass stack's own
+channel noise from ngspice's per-device contributions, never more than
+2q(Is + Iped), because that channel noise stands in for the sensor's shot
+noise above the loop crossover.
 
-6 Design choices
+6 Crossings
+===========
+
+Each block's shortest bench was run once outside CI at the crossings that the
+specification's ranges allow, with a configuration that adds these corners to
+the sign-off configuration (kept under build/, not committed). Slow and cold
+is ss_0C_1v71 itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 8 8 10 10
+
+   * - Crossing
+     - Process
+     - vdd
+     - Temp
+     - res
+     - cap
+   * - ff_70C_1v71_low
+     - ff
+     - 1.71 V
+     - 70 C
+     - low
+     - low
+   * - ss_0C_1v71_low
+     - ss
+     - 1.71 V
+     - 0 C
+     - low
+     - low
+   * - ff_70C_1v89_high
+     - ff
+     - 1.89 V
+     - 70 C
+     - high
+     - high
+
+The table gives the results of ``signoff sim build/crossings.toml BENCH
+--corner CROSSING --samples 0``. The integrator and noise benches ran on the
+extracted core, the others on schematics. Every row held at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 8
+
+   * - Figure (bench)
+     - ff_70C_1v71_low
+     - ss_0C_1v71_low
+     - ff_70C_1v89_high
+     - Limit
+   * - abs(WE - Vpol), mV (potentiostat_dc)
+     - 27.1
+     - 21.5
+     - 23.1
+     - 50
+   * - Pass gds/Id, /V (potentiostat_dc)
+     - 0.00104
+     - 0.00039
+     - 0.00013
+     - 0.002
+   * - Pedestal, pA (potentiostat_dc)
+     - 114.5
+     - 99.4
+     - 114.6
+     - 50 min
+   * - Potentiostat phase margin, deg (potentiostat_ac)
+     - 108.3
+     - 106.9
+     - 103.4
+     - 45
+   * - Potentiostat excess noise, LSB (potentiostat_ac)
+     - 0.264
+     - 0.286
+     - 0.307
+     - 0.40
+   * - vr buffer and cascode crossings (potentiostat_loops)
+     - 1, 1
+     - 1, 1
+     - 1, 1
+     - 1
+   * - OTA gain, dB (integrator_ac)
+     - 75.9
+     - 72.6
+     - 77.2
+     - 60
+   * - OTA phase margin, deg (integrator_ac)
+     - 67.5
+     - 70.7
+     - 67.3
+     - 60
+   * - OTA gain over the swing, dB (integrator_ac)
+     - 69.1
+     - 68.3
+     - 72.0
+     - 60
+   * - Integrator loop phase margin, deg (integrator_loop)
+     - 55.5
+     - 59.0
+     - 55.3
+     - 45
+   * - Threshold noise, mV (noise)
+     - 0.197
+     - 0.166
+     - 0.179
+     - 0.6
+   * - Comparator errors over its vectors (comparator_tran)
+     - 0
+     - 0
+     - 0
+     - 0
+
+The comparator's delay was 4.3, 10.5 and 3.2 ns and its supply current 4.2,
+4.0 and 4.4 uA at the three crossings. The whole-circuit frame and the charge
+and leakage benches were not run at the crossings.
+
+7 Layout
+========
+
+The core is drawn by ``make layout`` from the kit's device generators and
+wired by hand in the script, with no router. The input pair, loads, sinks and
+cascodes of the integrator are interleaved with end dummies, S1 and S3 and S2
+and S4 are adjacent pairs, and the sum-side devices sit in one deep n-well
+whose p-well ring is tied to vcm. The 2 pF and the filter capacitor are 2 by 2
+arrays of cap_mim_m3_1. ``signoff run signoff/core.toml`` ends with DRC clean
+in KLayout and Magic, an LVS match and the integrator loop row met on the
+extracted core, and its planted fault (the isolated p-well's tap on vss) is
+caught by LVS. The core measures 41,451 um2.
+
+.. image:: core_layout.png
+
+8 Design choices
 ================
 
 The folded dual slope keeps the capacitor at 2 pF, and carrying each residue
@@ -374,24 +568,21 @@ The comparator is a PMOS-input preamplifier, a StrongARM latch and a NAND
 set-reset latch. It evaluates while clk is low and holds its decision to the
 next falling edge.
 
-7 Known limitations
+9 Known limitations
 ===================
 
-The first circuit has the following limitations. Those that miss a row of
-the specification stand on the pending list of the sign-off with their
-reasons.
+The circuit has the following limitations.
 
-* OTA_P's balanced output follows the Vsg of its PMOS load, while the pass
-  gate needs Vpol plus the Vgs of the pass device. At ff_70C_1v89 WE sits
-  about 130 mV above Vpol at pedestal current, the loop gain falls below 1 and
-  the potentiostat stability bench finds no crossover. The frame and zero
-  frame stop at their operating-point check there.
-* The isns noise in the count is 1.19 LSB at tt_27C_1v80, three times the
-  potentiostat's share of the code-noise budget.
-* The host waits of section 4 are long, because OTA_P has a DC gain near 3.
+* N0 drifts by about 0.55 LSB per C of a full conversion, so it holds at the
+  temperature where it was taken (section 4).
+* The host waits of section 4 are long, because OTA_P has a DC gain near 3.5.
+* The leakage into sum follows the integrator's offset at about 22 fA/mV on
+  the extracted core, so an offset above about 4 mV at ff_70C_1v89 would
+  reach the limit. Ten samples reached 62 fA.
+* The whole-circuit frame was not run at the crossings of section 6.
 
-8 Model
-=======
+10 Model
+========
 
 The real-number model of full conversions is not built yet. When it is, its
 conversion-time bench must fail on count 65,535, and must run its 5 nA
