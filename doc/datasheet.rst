@@ -243,18 +243,30 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - +0.05
      - +0.34
      - LSB
-   * - Short frame error at 4 nA (frame, extracted core)
+   * - Short frame error at 1 nA (frame, extracted core, CI)
+     - ±2 typical, ±3
+     - +0.68
+     - +0.26
+     - +0.08
+     - LSB
+   * - Short frame error at 4 nA (frame, extracted core, CI)
      - ±2 typical, ±3
      - +0.70
-     - 
-     - 
+     - +0.05
+     - +0.34
      - LSB
-   * - Supply current (frame, extracted core)
+   * - Supply current (frame, extracted core, CI)
      - 60 typical
      - 29.5
-     - 
-     - 
+     - 28.7
+     - 30.6
      - uA
+   * - N0, 10 mismatch samples (zero_frame, extracted core, CI)
+     - 1 or more
+     - 2 to 4
+     -
+     -
+     - count
    * - Supply current (frame, schematic core)
      - 60 typical
      - 29.6
@@ -317,14 +329,14 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - deg
    * - Leakage into sum, nominal (leakage, extracted)
      - 100 at ff
-     - 
-     - 
+     -
+     -
      - 1.4
      - fA
    * - Leakage into sum, worst of 10 samples (leakage, extracted)
      - 100 at ff
-     - 
-     - 
+     -
+     -
      - 62.0
      - fA
    * - Potentiostat phase margin, worst case (potentiostat_ac)
@@ -378,10 +390,13 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
 
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
 and its error is taken against 128 Is / Iref with the Iref measured in the
-same run. The zero-current frame counts 3 to 4 over 10 mismatch samples at
-tt_27C_1v80 (schematic core) and at ff_70C_1v89 (schematic core, potentiostat
-as now). The CI run of the whole sign-off repeats every row on the extracted
-core.
+same run. Rows marked CI come from the run of ``make test`` by the
+continuous-integration script on a clean clone (16 min 16 s on eight cores),
+whose report is build/signoff/sokfoldslope/spec/table.md. That run simulated
+the extracted core in every bench that instantiates it, which the netlist in
+each run folder (cells.spice) shows, although the sign-off command's table
+labels every row as met on the schematic. With the schematic core, before
+the core was drawn, 10 mismatch samples at ff_70C_1v89 counted 3 to 4.
 
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
