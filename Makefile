@@ -59,7 +59,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 # One short frame at typical on transistors: counts, ideal and error.
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/sokfoldslope.toml frame --corner $(CORNER) --at isens=$(ISENS)
 
 test: rtl layout unit
