@@ -14,7 +14,7 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling layout layout-picture clean
+.PHONY: all rtl unit sim test settling layout layout-picture plots clean
 
 all: rtl layout
 
@@ -58,9 +58,19 @@ layout-picture: $(BUILD)/layout/core.gds
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# One short frame at typical on transistors: counts, ideal and error.
+# One short frame at typical on transistors: counts, ideal and error. signoff
+# prints the bench only at its end, so the frame's own progress lines are
+# followed meanwhile, and its waveforms are kept for the datasheet's plot.
+SIM_DIR := $(BUILD)/sim
+
 sim: rtl layout
-	signoff sim signoff/sokfoldslope.toml frame --corner $(CORNER) --at isens=$(ISENS)
+	@rm -rf $(SIM_DIR) && mkdir -p $(SIM_DIR) && touch $(SIM_DIR)/progress.log
+	@echo "Short frame at $(CORNER), $(ISENS) A: zero-current and signal frames on transistors, several minutes"
+	@FRAME_PROGRESS=$(abspath $(SIM_DIR))/progress.log FRAME_WAVES=$(abspath $(SIM_DIR)) \
+	    signoff sim signoff/sokfoldslope.toml frame --corner $(CORNER) --at isens=$(ISENS) \
+	    > $(SIM_DIR)/signoff.log 2>&1 & pid=$$!; \
+	    tail -n +1 -f --pid=$$pid $(SIM_DIR)/progress.log; \
+	    wait $$pid; status=$$?; cat $(SIM_DIR)/signoff.log; exit $$status
 
 test: rtl layout unit
 	@status=0; for config in $(CONFIGS); do \
@@ -68,6 +78,18 @@ test: rtl layout unit
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# ---------------------------------------------------------------------------
+# Datasheet plots (committed PNGs, not run in CI)
+# ---------------------------------------------------------------------------
+
+POTENTIOSTAT_RUN := $(BUILD)/signoff/sokfoldslope.sim.potentiostat_ac/spec/potentiostat_ac/tt_27C_1v80
+
+plots: rtl layout
+	$(MAKE) sim CORNER=tt_27C_1v80 ISENS=4e-9
+	$(PYTHON) scripts/plot_frame.py $(SIM_DIR)/signal_wave.txt doc/frame_waves.png
+	signoff sim signoff/sokfoldslope.toml potentiostat_ac --corner tt_27C_1v80
+	$(PYTHON) scripts/plot_potentiostat.py $(POTENTIOSTAT_RUN) doc/potentiostat_loop.png
 
 # Potentiostat settling after a current step and after power-up (not in CI).
 settling:

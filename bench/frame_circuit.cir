@@ -73,7 +73,7 @@ rcount15 count15 0 1meg
 * Run and figures
 * ---------------------------------------------------------------------------
 
-.save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
+.save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(comp) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 .save @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id]
 

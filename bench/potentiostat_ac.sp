@@ -79,6 +79,7 @@ foreach cap 5p 1n 1u
         quit 1
       end
     end
+    wrdata loop_gain_{$cap}_{$cur}.txt tmag tph
     let phc = tph[k]
     let pm = 180 + phc
     if pm > 180
@@ -111,6 +112,7 @@ end
 noise v(noise_i) vvpol dec 20 1 1e4
 setplot previous
 let density = onoise_spectrum
+wrdata isns_noise_2n5.txt density
 let n10 = density[20]*1e15
 let n2k6 = density[68]*1e15
 echo "isns_noise_10_fa = $&n10"

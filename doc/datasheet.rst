@@ -545,6 +545,51 @@ into the next fold removes the comparator offset and the reset charge from the
 count, because the align phase and every fold end on the same comparator
 transition.
 
+The 2^14 up-clocks are split into 64 folds of 256 clocks. At 5.1 nA a fold
+ramps vint by 0.59 V with the capacitor high and 0.73 V with it low, which
+fits between vth (0.50 V at 1.71 V) and the folded cascode's output limit near
+vdd - 0.25 V. Half as many folds would double the ramp beyond that limit.
+Twice as many would double the residual charge that each conversion collects
+and its spread over current, which is the main source of INL, for no gain in
+noise, because only the last comparison reaches the count. The fold frequency
+of about 2.6 kHz sits far above the potentiostat loop's crossover.
+
+The integrating capacitor is 2 pF of cap_mim_m3_1, so one LSB (5 fC) is
+2.5 mV on it. The threshold noise of 0.15 to 0.19 mV rms is then below a
+tenth of an LSB, and the reset's kT/C noise does not reach the count, because
+the align phase ends on the comparator. A smaller capacitor would push the
+largest ramp out of the output swing, and a larger one would cost area and
+shrink the LSB against the threshold noise.
+
+The pedestal of about 100 pA keeps the count positive, so that a conversion
+at zero sensor current still ends on a comparator transition and N0 can be
+measured. It also keeps the pass device conducting, so the potentiostat
+loop stays biased when the sensor gives no current. It costs about 350
+down-clocks of conversion time and adds its own shot noise, 0.16 LSB rms in
+the code-noise budget.
+
+vcm sits at 0.47 vdd, which gives the pass path 0.2 V above WE, enough for the
+cascode on isns to hold the pass current's output conductance low. vth sits at
+0.29 vdd, so that the ramps start near the bottom of the integrator's output
+range. The uncounted align phase brings vint from its reset level near vcm
+down to vth, so the gap between the taps never reaches the count. All three
+taps are ratios of vdd from poly strings.
+
+The bridge's sum-side switches (S1, S3, the inner reset device and the reset
+dummy) are minimum-size NMOS (W 0.42 / L 0.15), because each nets (1 - alpha)
+of its channel charge into sum at every fold. The dump-side switches S2 and
+S4 are lvt devices of the same size, so that they turn fully on at vcm with
+their body at vss, and their charge reaches sum only through isns and iref.
+The sum-side devices sit in an isolated p-well tied to vcm, so that their
+junctions to sum see only the integrator's offset, which keeps the leakage
+into sum at ff_70C_1v89 in the femtoampere range.
+
+The sequencer registers up, dn and rst on the rising edge of the 1 MHz clock,
+and kit inverters and buffers make their complements with matched edges. The
+comparator decides on the falling edge, half a clock after the controls
+switch, so the switch transients have settled, and holds the decision until
+the next falling edge, where the sequencer's next rising edge samples it.
+
 The pass device is a wide lvt device over a stack of sixteen narrow ones on
 one gate, whose inner nodes are shared diffusions without contacts to keep
 their junction leakage low. A regulated cascode (W 4 / L 20 lvt) sits between

@@ -37,9 +37,18 @@ PRINTED = (("count_zero", "{}"), ("count_signal", "{}"), ("ideal_lsb", "{:.4f}")
            ("we_drift_mv", "{:.4f}"))
 
 
-def build_deck(root, header, netlist, sensor_current):
+# Waveforms for the datasheet's frame plot, written only when FRAME_WAVES
+# names a folder (make sim sets it).
+WAVES = ("v(xdut.vint) v(xdut.vth) v(clk) v(up) v(dn) v(rst) v(comp)")
+
+
+def build_deck(root, header, netlist, sensor_current, waves=None):
     body = (root / "bench" / "frame_circuit.cir").read_text()
     body = body.replace("$ROOT", str(root))
+    if waves:
+        if body.count(".endc") != 1:
+            raise FrameError("frame_circuit.cir must hold exactly one .endc")
+        body = body.replace(".endc", f"linearize\nwrdata {waves} {WAVES}\n.endc")
     return "\n".join([
         f"* sokfoldslope short frame at {sensor_current:g} A",
         f".include {header}",
@@ -52,11 +61,26 @@ def build_deck(root, header, netlist, sensor_current):
     ])
 
 
+def progress(message):
+    """Append a line to the file named by FRAME_PROGRESS, if any.
+
+    signoff prints a bench's output only when it ends, so make sim follows
+    this file to show which frame runs and when each ends.
+    """
+    path = os.environ.get("FRAME_PROGRESS")
+    if path:
+        with open(path, "a") as log:
+            log.write(time.strftime("%H:%M:%S ") + message + "\n")
+
+
 def start_frame(root, folder, header, netlist, sensor_current):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+    waves = os.environ.get("FRAME_WAVES")
+    if waves:
+        waves = str(pathlib.Path(waves) / f"{folder.name}_wave.txt")
     deck = folder / "frame.sp"
-    deck.write_text(build_deck(root, header, netlist, sensor_current))
+    deck.write_text(build_deck(root, header, netlist, sensor_current, waves))
     with open(folder / "frame.log", "w") as log:
         return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -68,8 +92,12 @@ def run_frames(root, folder, header, netlist, currents):
     A run that fails ends the others, so that a broken frame does not hold
     the bench for the length of a good one.
     """
-    processes = {name: start_frame(root, folder / name, header, netlist, current)
-                 for name, current in currents.items()}
+    corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    processes = {}
+    started = time.monotonic()
+    for name, current in currents.items():
+        processes[name] = start_frame(root, folder / name, header, netlist, current)
+        progress(f"{name} frame at {corner}, {current * 1e9:g} nA: started")
     figures = {}
     try:
         while len(figures) < len(processes):
@@ -79,6 +107,9 @@ def run_frames(root, folder, header, netlist, currents):
                 text = (folder / name / "frame.log").read_text(errors="replace")
                 check_log(text, process.returncode, folder / name)
                 figures[name] = read_figures(text, RUN_FIGURES)
+                minutes = (time.monotonic() - started) / 60
+                progress(f"{name} frame at {corner}: ended after {minutes:.1f} min, "
+                         f"count {figures[name]['count']:g}")
             time.sleep(0.5)
     finally:
         for process in processes.values():
