@@ -85,3 +85,24 @@ def test_garbled_count_fails(fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_MODE", "garbled")
     with pytest.raises(FrameError, match="not a number"):
         frames(fake_ngspice)
+
+
+def test_waves_are_written_before_the_end_of_control(tmp_path):
+    from frame_bench import build_deck
+    deck = build_deck(ROOT, "header.spice", "netlist.spice", 4e-9,
+                      waves=str(tmp_path / "signal_wave.txt"))
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    assert f"wrdata {tmp_path / 'signal_wave.txt'} v(xdut.vint)" in control
+    assert "wrdata" not in build_deck(ROOT, "header.spice", "netlist.spice", 4e-9)
+
+
+def test_progress_lines_name_frame_and_count(tmp_path, monkeypatch):
+    import frame_bench
+    log = tmp_path / "progress.log"
+    monkeypatch.setenv("FRAME_PROGRESS", str(log))
+    frame_bench.progress("zero frame at tt_27C_1v80: ended after 3.7 min, count 3")
+    frame_bench.progress("signal frame at tt_27C_1v80: ended after 5.1 min, count 105")
+    lines = log.read_text().splitlines()
+    assert len(lines) == 2
+    assert lines[0].endswith("zero frame at tt_27C_1v80: ended after 3.7 min, count 3")
+    assert lines[1].endswith("count 105")
