@@ -14,7 +14,7 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling layout layout-picture clean
+.PHONY: all rtl unit sim test settling logic layout layout-picture clean
 
 all: rtl layout
 
@@ -68,6 +68,12 @@ test: rtl layout unit
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Reset test, logic bench on the model, and the stock flow of the sequencer.
+logic:
+	$(PYTHON) scripts/logic_reset.py
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_flow.py
 
 # Potentiostat settling after a current step and after power-up (not in CI).
 settling:

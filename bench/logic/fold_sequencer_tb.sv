@@ -1,0 +1,223 @@
+// ---------------------------------------------------------------------------
+// fold_sequencer_tb.sv  self-checking bench of the sequencer on the model
+// ---------------------------------------------------------------------------
+
+`timescale 1ns / 1ps
+
+module fold_sequencer_tb;
+
+    localparam int  SHORT_FOLDS       = 4;
+    localparam int  SHORT_FOLD_CLOCKS = 16;
+    localparam int  OVER_RANGE_CLOCKS = 34000;
+    localparam real OVER_RANGE_CURRENT = 6.0e-9;
+    localparam int  HOLD_CLOCKS       = 50;
+    localparam int  SWEEP_POINTS      = 26;
+
+    logic clk = 1'b0;
+    always #500 clk = ~clk;
+
+    fold_sequencer_harness #(.NAME("full")) full (.clk(clk));
+
+    fold_sequencer_harness #(
+        .NAME        ("short"),
+        .FOLDS       (SHORT_FOLDS),
+        .FOLD_CLOCKS (SHORT_FOLD_CLOCKS)
+    ) short (.clk(clk));
+
+    int failures = 0;
+    int checks   = 0;
+
+    function automatic void check(input bit ok, input string what);
+        checks++;
+        if (!ok) begin
+            failures++;
+            $display("FAIL bench at %0t ns: %s", $time, what);
+        end
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Count against the ideal
+    // ------------------------------------------------------------------------
+
+    // The align phase leaves vint between 0.5 and 1.5 reference steps below
+    // vth and the last fold between 1.5 reference steps below and half a pass
+    // step above, because comp is decided half a clock before it is sampled.
+    // So the count lies in (ideal - 1.5 - p / 2, ideal + 1), with the pass
+    // step p = (Is + Iped) / Iref in reference steps.
+    function automatic void check_count(input string name, input int folds,
+                                        input int fold_clocks, input real current,
+                                        input real pedestal, input real reference,
+                                        input int seen);
+        real ideal, ratio, low, high;
+        ratio = (current + pedestal) / reference;
+        ideal = folds * fold_clocks * ratio;
+        low   = ideal - 1.5 - 0.5 * ratio;
+        high  = ideal + 1.0;
+        check(seen > low && seen < high,
+              $sformatf("%s count at %.4g A: expected in (%.3f, %.3f), ideal %.3f, seen %0d",
+                        name, current, low, high, ideal, seen));
+        $display("%s count at %.4g A: %0d, ideal %.3f, error %.3f LSB",
+                 name, current, seen, ideal, seen - ideal);
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Full conversions: 64 folds of 256 clocks
+    // ------------------------------------------------------------------------
+
+    real full_currents[] = '{0.0, 0.37e-9, 1.0e-9, 2.5e-9, 4.0e-9, 5.0e-9};
+
+    task automatic run_full();
+        int  result, previous;
+        bit  finished;
+
+        foreach (full_currents[k]) begin
+            full.convert(full_currents[k], result, finished);
+            check_count("full", 64, 256, full_currents[k], full.model.pedestal_current,
+                        full.model.reference_current, result);
+            check(full.up_clocks == 64 * 256,
+                  $sformatf("full up-clocks at %.4g A: expected %0d, seen %0d",
+                            full_currents[k], 64 * 256, full.up_clocks));
+            check(full.down_clocks == result,
+                  $sformatf("full down-clocks at %.4g A: expected the count %0d, seen %0d",
+                            full_currents[k], result, full.down_clocks));
+        end
+
+        // over-range
+        full.convert(OVER_RANGE_CURRENT, result, finished);
+        check(finished && result == 16'hFFFF,
+              $sformatf("over-range count: expected 65535, seen %0d", result));
+        check(full.conversion_clocks == OVER_RANGE_CLOCKS,
+              $sformatf("over-range end: expected done %0d clocks after start, seen %0d",
+                        OVER_RANGE_CLOCKS, full.conversion_clocks));
+
+        // done and count held until the next start
+        previous = full.count;
+        repeat (HOLD_CLOCKS) begin
+            @(negedge full.clk);
+            check(full.done === 1'b1 && full.count === previous[15:0],
+                  $sformatf("full hold: expected done 1 count %0d, seen done %b count %0d",
+                            previous, full.done, full.count));
+        end
+
+        // the next start clears the over-range count
+        full.convert(1.0e-9, result, finished);
+        check_count("full after over-range", 64, 256, 1.0e-9, full.model.pedestal_current,
+                    full.model.reference_current, result);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Short conversions: sweep, stray starts, start held high, reset
+    // ------------------------------------------------------------------------
+
+    // clocks from start to the stray one: RESET, ALIGN, UP and DOWN
+    int stray_delays[] = '{3, 20, 150, 170, 200, 300};
+
+    task automatic run_short();
+        int  result, reference_count, previous, done_clocks;
+        bit  finished;
+        real current;
+
+        // sweep of 0 to 5 nA
+        for (int k = 0; k < SWEEP_POINTS; k++) begin
+            current = 5.0e-9 * k / (SWEEP_POINTS - 1);
+            short.convert(current, result, finished);
+            check_count("short", SHORT_FOLDS, SHORT_FOLD_CLOCKS, current,
+                        short.model.pedestal_current, short.model.reference_current, result);
+            check(short.up_clocks == SHORT_FOLDS * SHORT_FOLD_CLOCKS,
+                  $sformatf("short up-clocks at %.4g A: expected %0d, seen %0d", current,
+                            SHORT_FOLDS * SHORT_FOLD_CLOCKS, short.up_clocks));
+            check(short.down_clocks == result,
+                  $sformatf("short down-clocks at %.4g A: expected the count %0d, seen %0d",
+                            current, result, short.down_clocks));
+        end
+        check(short.total_skipped_folds > 0,
+              "no fold ended without a down-clock, so the skip of DOWN went unchecked");
+
+        // idle after done
+        previous = short.count;
+        repeat (HOLD_CLOCKS) begin
+            @(negedge clk);
+            check(short.done === 1'b1 && short.count === previous[15:0] && short.rst === 1'b1,
+                  $sformatf("short hold: expected done 1 count %0d rst 1, seen done %b count %0d rst %b",
+                            previous, short.done, short.count, short.rst));
+        end
+
+        // stray starts in RESET, ALIGN, UP and DOWN change nothing
+        short.convert(2.0e-9, reference_count, finished);
+        foreach (stray_delays[k]) begin
+            int delay;
+            delay = stray_delays[k];
+            @(negedge clk);
+            short.model.sensor_current = 2.0e-9;
+            short.pulse_start();
+            repeat (delay) @(negedge clk);
+            short.pulse_start();
+            short.wait_done(finished);
+            check(short.count == reference_count,
+                  $sformatf("start %0d clocks into a conversion: expected count %0d, seen %0d",
+                            delay, reference_count, short.count));
+        end
+
+        // start held high: each DONE lasts one clock and starts the next
+        @(negedge clk);
+        short.model.sensor_current = 1.0e-9;
+        short.start = 1'b1;
+        for (int conversion = 0; conversion < 3; conversion++) begin
+            short.wait_done(finished);
+            done_clocks = 0;
+            while (short.done === 1'b1 && done_clocks < 5) begin
+                @(negedge clk);
+                done_clocks++;
+            end
+            check(done_clocks == 1,
+                  $sformatf("start held high: expected done for 1 clock, seen %0d", done_clocks));
+            check(short.rst === 1'b1 && short.count === 16'd0,
+                  $sformatf("start held high: expected rst 1 count 0 after DONE, seen rst %b count %0d",
+                            short.rst, short.count));
+        end
+        short.start = 1'b0;
+        short.wait_done(finished);
+
+        // asynchronous reset in the middle of a conversion
+        @(negedge clk);
+        short.model.sensor_current = 3.0e-9;
+        short.pulse_start();
+        repeat (180) @(negedge clk);
+        short.reset_outputs("during a conversion");
+        repeat (HOLD_CLOCKS) begin
+            @(negedge clk);
+            check(short.rst === 1'b1 && short.done === 1'b0 && short.count === 16'd0
+                  && short.up === 1'b0 && short.dn === 1'b0,
+                  $sformatf("idle after reset: expected rst 1 done 0 count 0, seen rst %b done %b count %0d",
+                            short.rst, short.done, short.count));
+        end
+        short.convert(3.0e-9, result, finished);
+        check_count("short after reset", SHORT_FOLDS, SHORT_FOLD_CLOCKS, 3.0e-9,
+                    short.model.pedestal_current, short.model.reference_current, result);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Run
+    // ------------------------------------------------------------------------
+
+    initial begin
+        full.reset_outputs("at power-up");
+        short.reset_outputs("at power-up");
+        repeat (5) @(negedge clk);
+
+        fork
+            run_full();
+            run_short();
+        join
+
+        failures += full.failures + short.failures;
+        checks   += full.checks + short.checks;
+        $display("conversions = %0d", full.conversions_started + short.conversions_started);
+        $display("skipped_folds = %0d", full.total_skipped_folds + short.total_skipped_folds);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $display("end of logic bench");
+        $finish;
+    end
+
+endmodule
