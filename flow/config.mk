@@ -18,7 +18,9 @@ export SDC_FILE           = $(FLOW_DESIGN_DIR)/fold_sequencer.sdc
 export CORE_UTILIZATION   = 35
 export PLACE_DENSITY      = 0.60
 
-# The stock flow repairs one corner unless it is given both.
+# The stock flow repairs one corner unless it is given both. The kit has no
+# Liberty at ss_0C_1v71 or ff_70C_1v89, so the points just outside them are
+# taken: 1.60 V for slow and 1.95 V at -40 C for fast.
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES     = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -10,8 +10,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from logic_reports import ReportError, read_count  # noqa: E402
 from logic_sim import ROOT, run_testbench  # noqa: E402
 
-BENCH = ["bench/logic/fold_sequencer_tb.sv", "bench/logic/fold_sequencer_harness.sv",
-         "rtl/fold_sequencer.sv"]
+BENCH = ["bench/logic/fold_sequencer_modes.sv", "bench/logic/fold_sequencer_tb.sv",
+         "bench/logic/fold_sequencer_harness.sv", "rtl/fold_sequencer.sv"]
 
 
 def model_sources():

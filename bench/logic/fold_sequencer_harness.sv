@@ -19,7 +19,7 @@ module fold_sequencer_harness #(
     localparam int WATCHDOG_CLOCKS   = 40000;
     localparam int PRINTED_FAILURES  = 30;
 
-    typedef enum {IDLE, RESET, ALIGN, UP, DOWN, DONE} mode_t;
+    import fold_sequencer_modes::*;
 
     logic        rst_n;
     logic        start = 1'b0;
@@ -81,7 +81,7 @@ module fold_sequencer_harness #(
     int    expected_count = 0;
     int    elapsed;              // clocks since the start edge
 
-    // per conversion, read by the tests once done is seen
+    // per conversion as seen on the outputs, read once done is seen
     int    up_clocks;
     int    down_clocks;
     int    skipped_folds;
@@ -165,8 +165,6 @@ module fold_sequencer_harness #(
                 next           = DONE;
                 expected_count = 16'hFFFF;
             end
-            if (next == DONE && mode != DONE)
-                conversion_clocks = elapsed;
 
             // A fold that ends with comp low has no down-clock: up must
             // return at once and the count must stay.
@@ -181,10 +179,14 @@ module fold_sequencer_harness #(
             end
 
             mode = next;
+
+            // seen on the outputs
             if (up === 1'b1)
                 up_clocks++;
-            if (mode == DOWN && dn === 1'b1)
+            if (dn === 1'b1 && up_clocks > 0)
                 down_clocks++;
+            if (done === 1'b1 && conversion_clocks == 0)
+                conversion_clocks = elapsed;
 
             check_value("up", mode == UP, up);
             check_value("dn", mode == ALIGN || mode == DOWN, dn);
@@ -192,6 +194,7 @@ module fold_sequencer_harness #(
             check_value("done", mode == DONE, done);
             check_value("count", expected_count, count);
             check(!(up === 1'b1 && dn === 1'b1), "up and dn both high");
+            // Icarus 13 gets $isunknown wrong inside larger expressions.
             check((^{up, dn, rst, done, count}) !== 1'bx,
                   $sformatf("unknown output: up %b dn %b rst %b done %b count %b",
                             up, dn, rst, done, count));

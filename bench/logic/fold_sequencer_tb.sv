@@ -6,6 +6,8 @@
 
 module fold_sequencer_tb;
 
+    import fold_sequencer_modes::*;
+
     localparam int  SHORT_FOLDS       = 4;
     localparam int  SHORT_FOLD_CLOCKS = 16;
     localparam int  OVER_RANGE_CLOCKS = 34000;
@@ -109,11 +111,11 @@ module fold_sequencer_tb;
     // Short conversions: sweep, stray starts, start held high, reset
     // ------------------------------------------------------------------------
 
-    // clocks from start to the stray one: RESET, ALIGN, UP and DOWN
-    int stray_delays[] = '{3, 20, 150, 170, 200, 300};
+
+    mode_t stray_modes [4] = '{RESET, ALIGN, UP, DOWN};
 
     task automatic run_short();
-        int  result, reference_count, previous, done_clocks;
+        int  result, reference_count, reference_clocks, previous, done_clocks;
         bit  finished;
         real current;
 
@@ -144,18 +146,23 @@ module fold_sequencer_tb;
 
         // stray starts in RESET, ALIGN, UP and DOWN change nothing
         short.convert(2.0e-9, reference_count, finished);
-        foreach (stray_delays[k]) begin
-            int delay;
-            delay = stray_delays[k];
+        reference_clocks = short.conversion_clocks;
+        foreach (stray_modes[k]) begin
+            mode_t target;
+            target = stray_modes[k];
             @(negedge clk);
             short.model.sensor_current = 2.0e-9;
             short.pulse_start();
-            repeat (delay) @(negedge clk);
+            while (short.mode != target && short.done !== 1'b1)
+                @(negedge clk);
+            check(short.mode == target,
+                  $sformatf("no %s seen for a stray start", target.name()));
             short.pulse_start();
             short.wait_done(finished);
-            check(short.count == reference_count,
-                  $sformatf("start %0d clocks into a conversion: expected count %0d, seen %0d",
-                            delay, reference_count, short.count));
+            check(short.count == reference_count && short.conversion_clocks == reference_clocks,
+                  $sformatf("start in %s: expected count %0d after %0d clocks, seen %0d after %0d",
+                            target.name(), reference_count, reference_clocks,
+                            short.count, short.conversion_clocks));
         end
 
         // start held high: each DONE lasts one clock and starts the next
