@@ -10,8 +10,12 @@ set ::clock_tree_built 1
 read_sdc $::env(FOLD_SEQUENCER_SDC)
 read_spef $::env(FINAL_SPEF)
 
-# unconstrained endpoints and the worst paths, for the record
+# Anything between the markers fails the bench.
+puts "check_setup start"
 check_setup -verbose
+puts "check_setup end"
+
+# worst paths, for the record
 report_checks -path_delay max -format full_clock_expanded -digits 4
 report_checks -path_delay min -format full_clock_expanded -digits 4
 

@@ -10,8 +10,9 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from logic_reports import (ReportError, count_antenna_violations,  # noqa: E402
-                           count_drc_violations, read_slack, worst_slack)
+from logic_reports import (ReportError, check_setup_clean,  # noqa: E402
+                           count_antenna_violations, count_drc_violations, read_slack,
+                           worst_slack)
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
@@ -86,6 +87,7 @@ def main():
                             "FOLD_SEQUENCER_SDC": FLOW / "fold_sequencer.sdc"})
             if "timing report complete" not in log:
                 raise ReportError(f"the {corner} timing report did not finish")
+            check_setup_clean(log)
             slack[corner] = (read_slack(log, "setup_slack_ns"), read_slack(log, "hold_slack_ns"))
     except ReportError as error:
         print(f"logic_flow: {error}")

@@ -97,6 +97,20 @@ def count_antenna_violations(log):
 # Slack
 # ---------------------------------------------------------------------------
 
+def check_setup_clean(text):
+    """Nothing printed by check_setup: no unconstrained endpoint, loop or clock gap."""
+    lines = text.splitlines()
+    if "check_setup start" not in lines or "check_setup end" not in lines:
+        raise ReportError("check_setup did not run")
+    first = lines.index("check_setup start")
+    last = lines.index("check_setup end")
+    if last < first:
+        raise ReportError("check_setup did not run")
+    found = [line.strip() for line in lines[first + 1:last] if line.strip()]
+    if found:
+        raise ReportError(f"check_setup: {found[0]}")
+
+
 def read_slack(text, name):
     value = read_figure(text, name)
     if abs(value) >= UNCONSTRAINED_NS:

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from logic_reports import (ReportError, check_simulation,  # noqa: E402
+from logic_reports import (ReportError, check_setup_clean, check_simulation,  # noqa: E402
                            count_antenna_violations, count_drc_violations,
                            read_count, read_figure, read_slack, worst_slack)
 
@@ -101,6 +101,23 @@ def test_last_antenna_summary_counts():
 def test_missing_antenna_summary_fails():
     with pytest.raises(ReportError, match="antenna summary"):
         count_antenna_violations("[INFO ANT-0002] Found 0 net violations.\n")
+
+
+# constraints
+def test_clean_check_setup_passes():
+    check_setup_clean("read_spef\ncheck_setup start\ncheck_setup end\nStartpoint: comp\n")
+
+
+def test_unconstrained_endpoints_fail():
+    text = ("check_setup start\nWarning: There are 2 unconstrained endpoints.\n"
+            "  done\n  up\ncheck_setup end\n")
+    with pytest.raises(ReportError, match="2 unconstrained endpoints"):
+        check_setup_clean(text)
+
+
+def test_missing_check_setup_fails():
+    with pytest.raises(ReportError, match="did not run"):
+        check_setup_clean("check_setup start\nsetup_slack_ns = 1.0\n")
 
 
 # slack

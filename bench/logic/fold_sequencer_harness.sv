@@ -166,7 +166,7 @@ module fold_sequencer_harness #(
                 expected_count = 16'hFFFF;
             end
 
-            // A fold that ends with comp low has no down-clock: up must
+            // A fold that ends with comp low has no down-clock, so up must
             // return at once and the count must stay.
             if (mode == UP && next == UP && mode_clocks == 0 && !over_range) begin
                 #1;

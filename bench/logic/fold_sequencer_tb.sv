@@ -8,12 +8,16 @@ module fold_sequencer_tb;
 
     import fold_sequencer_modes::*;
 
-    localparam int  SHORT_FOLDS       = 4;
-    localparam int  SHORT_FOLD_CLOCKS = 16;
-    localparam int  OVER_RANGE_CLOCKS = 34000;
+    localparam int  SHORT_FOLDS        = 4;
+    localparam int  SHORT_FOLD_CLOCKS  = 16;
+    localparam int  OVER_RANGE_CLOCKS  = 34000;
     localparam real OVER_RANGE_CURRENT = 6.0e-9;
-    localparam int  HOLD_CLOCKS       = 50;
-    localparam int  SWEEP_POINTS      = 26;
+    localparam int  HOLD_CLOCKS        = 50;
+    localparam int  SWEEP_POINTS       = 26;
+
+    // the model's nominal defaults
+    localparam real REFERENCE_CURRENT  = 5.0e-9;
+    localparam real PEDESTAL_CURRENT   = 100.0e-12;
 
     logic clk = 1'b0;
     always #500 clk = ~clk;
@@ -48,10 +52,9 @@ module fold_sequencer_tb;
     // step p = (Is + Iped) / Iref in reference steps.
     function automatic void check_count(input string name, input int folds,
                                         input int fold_clocks, input real current,
-                                        input real pedestal, input real reference,
                                         input int seen);
         real ideal, ratio, low, high;
-        ratio = (current + pedestal) / reference;
+        ratio = (current + PEDESTAL_CURRENT) / REFERENCE_CURRENT;
         ideal = folds * fold_clocks * ratio;
         low   = ideal - 1.5 - 0.5 * ratio;
         high  = ideal + 1.0;
@@ -74,8 +77,7 @@ module fold_sequencer_tb;
 
         foreach (full_currents[k]) begin
             full.convert(full_currents[k], result, finished);
-            check_count("full", 64, 256, full_currents[k], full.model.pedestal_current,
-                        full.model.reference_current, result);
+            check_count("full", 64, 256, full_currents[k], result);
             check(full.up_clocks == 64 * 256,
                   $sformatf("full up-clocks at %.4g A: expected %0d, seen %0d",
                             full_currents[k], 64 * 256, full.up_clocks));
@@ -103,8 +105,7 @@ module fold_sequencer_tb;
 
         // the next start clears the over-range count
         full.convert(1.0e-9, result, finished);
-        check_count("full after over-range", 64, 256, 1.0e-9, full.model.pedestal_current,
-                    full.model.reference_current, result);
+        check_count("full after over-range", 64, 256, 1.0e-9, result);
     endtask
 
     // ------------------------------------------------------------------------
@@ -123,8 +124,7 @@ module fold_sequencer_tb;
         for (int k = 0; k < SWEEP_POINTS; k++) begin
             current = 5.0e-9 * k / (SWEEP_POINTS - 1);
             short.convert(current, result, finished);
-            check_count("short", SHORT_FOLDS, SHORT_FOLD_CLOCKS, current,
-                        short.model.pedestal_current, short.model.reference_current, result);
+            check_count("short", SHORT_FOLDS, SHORT_FOLD_CLOCKS, current, result);
             check(short.up_clocks == SHORT_FOLDS * SHORT_FOLD_CLOCKS,
                   $sformatf("short up-clocks at %.4g A: expected %0d, seen %0d", current,
                             SHORT_FOLDS * SHORT_FOLD_CLOCKS, short.up_clocks));
@@ -199,8 +199,7 @@ module fold_sequencer_tb;
                             short.rst, short.done, short.count));
         end
         short.convert(3.0e-9, result, finished);
-        check_count("short after reset", SHORT_FOLDS, SHORT_FOLD_CLOCKS, 3.0e-9,
-                    short.model.pedestal_current, short.model.reference_current, result);
+        check_count("short after reset", SHORT_FOLDS, SHORT_FOLD_CLOCKS, 3.0e-9, result);
     endtask
 
     // ------------------------------------------------------------------------
