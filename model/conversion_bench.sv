@@ -9,6 +9,7 @@
 // noise is off, all, isns, reference, shot or threshold. Each conversion
 // prints one line:
 //   conversion JOB count N clocks M folds F current I
+// where F is the sequencer's fold total at done.
 module conversion_bench;
 
     parameter int FOLDS       = 64;
@@ -62,23 +63,23 @@ module conversion_bench;
 
         model.sensor_current = current;
         model.seed           = seed;
-        model.folds_seen     = 0;
 
         @(negedge clk) start = 1'b1;
         @(posedge clk) started = $realtime;
         @(negedge clk) start = 1'b0;
 
+        // done rises after the clock edge that ends the conversion, so it
+        // is waited on directly to take the time at that edge.
         clocks = 0;
         while (!done) begin
-            @(posedge clk);
-            clocks++;
-            if (clocks > WATCHDOG_CLOCKS)
+            @(done or posedge clk);
+            if (!done && ++clocks > WATCHDOG_CLOCKS)
                 $fatal(1, "conversion_bench: job %0d never reached done", job);
         end
         if ($isunknown(count))
             $fatal(1, "conversion_bench: job %0d ended with an unknown count", job);
         $display("conversion %0d count %0d clocks %0d folds %0d current %.6e",
-                 job, count, int'(($realtime - started) / 1000.0), model.folds_seen,
+                 job, count, int'(($realtime - started) / 1000.0), sequencer.fold,
                  current);
     endtask
 

@@ -52,7 +52,6 @@ module converter_model (
     real    vint = 0.34;
     real    shot_sample, isns_sample, reference_sample, threshold_sample;
     integer threshold_state;
-    integer folds_seen = 0;
 
     shaped_noise shot_noise ();
     shaped_noise isns_noise ();
@@ -358,11 +357,10 @@ module converter_model (
     always @(clk or up or dn or rst or sensor_current) begin
         integrate();
 
-        // fold charge at each fall of up
-        if (up_held && !up) begin
+        // A fold with no down-clock keeps up high and switches nothing, so
+        // the residual charge comes only with a fall of up.
+        if (up_held && !up)
             vint += residual_charge(pass_current()) / capacitance;
-            folds_seen++;
-        end
 
         // New noise samples at each rising edge, held for the clock period.
         // Every conversion restarts its noise from the seed as the align phase
