@@ -1,0 +1,322 @@
+# ---------------------------------------------------------------------------
+# test_model_parameters.py  parameter file, noise fits and corner headers
+# ---------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
+                                  corner_header, decade_poles,
+                                  fit_shaped_noise, format_parameters,
+                                  parse_parameters, read_spectrum,
+                                  shaped_noise, window_code_noise)
+from model_parameters import read_corners, worst_case  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+HEADER = (CASES / "model_header_ss_0C_1v71.spice").read_text()
+CORNERS = {corner["name"]: corner for corner in read_corners()}
+
+FREQUENCY = np.logspace(0, 4, 81)
+POLES = decade_poles(0.1, 1e4)
+
+
+def sample_parameters():
+    parameters = {
+        "corner": "ss_0C_1v71",
+        "reference_current": 4.97e-9,
+        "pedestal_current": 99e-12,
+        "we_leakage_current": 6e-12,
+        "capacitance": 2.36e-12,
+        "align_voltage": 0.30,
+        "leakage_current": -2e-16,
+        "threshold_noise": 1.5e-4,
+        "loop_crossover": 0.55,
+        "isns_noise_current": 2.6e-9,
+        "isns_noise_white": 6e-28,
+        "reference_noise_white": 5e-28,
+        "fold_charge_points": 2,
+        "fold_charge_current_1": 1e-10,
+        "fold_charge_1": -1e-16,
+        "fold_charge_current_2": 5e-9,
+        "fold_charge_2": -7e-17,
+        "isns_noise_poles": 1,
+        "isns_noise_pole_1": 1.0,
+        "isns_noise_level_1": 4e-27,
+        "reference_noise_poles": 1,
+        "reference_noise_pole_1": 10.0,
+        "reference_noise_level_1": 0.0,
+    }
+    return parameters
+
+
+# ---------------------------------------------------------------------------
+# Noise fit
+# ---------------------------------------------------------------------------
+
+def test_fit_returns_white_and_one_pole():
+    spectrum = shaped_noise(FREQUENCY, 4e-28, [100.0], [3e-27])
+    white, levels, error = fit_shaped_noise(FREQUENCY, spectrum, POLES)
+    assert white == pytest.approx(4e-28, rel=1e-6)
+    assert levels[POLES.index(100.0)] == pytest.approx(3e-27, rel=1e-6)
+    others = [level for pole, level in zip(POLES, levels) if pole != 100.0]
+    assert max(others) < 1e-33
+    assert error < 1e-6
+
+
+def test_fit_shows_factor_of_two():
+    spectrum = shaped_noise(FREQUENCY, 4e-28, [10.0], [2e-27])
+    white, levels, _ = fit_shaped_noise(FREQUENCY, 2 * spectrum, POLES)
+    assert white == pytest.approx(8e-28, rel=1e-6)
+    assert levels[POLES.index(10.0)] == pytest.approx(4e-27, rel=1e-6)
+
+
+def test_fit_keeps_levels_nonnegative():
+    # A rising spectrum has no exact fit with non-negative levels.
+    spectrum = 1e-28 * (1 + FREQUENCY / 1e3)
+    white, levels, error = fit_shaped_noise(FREQUENCY, spectrum, POLES)
+    assert white > 0
+    assert min(levels) >= 0
+    assert error > 0.1
+
+
+@pytest.mark.parametrize("garble", ["negative", "nan", "short", "order"])
+def test_fit_refuses_garbled_spectrum(garble):
+    frequency = FREQUENCY.copy()
+    spectrum = shaped_noise(frequency, 4e-28, [100.0], [3e-27])
+    if garble == "negative":
+        spectrum[10] = -spectrum[10]
+    elif garble == "nan":
+        spectrum[10] = math.nan
+    elif garble == "short":
+        frequency, spectrum = frequency[:5], spectrum[:5]
+    else:
+        frequency[[10, 11]] = frequency[[11, 10]]
+    with pytest.raises(ParameterError):
+        fit_shaped_noise(frequency, spectrum, POLES)
+
+
+def test_read_spectrum_squares_density():
+    frequency, spectrum = read_spectrum(" 1.0 2e-14 \n 10.0 3e-14 \n")
+    assert list(frequency) == [1.0, 10.0]
+    assert spectrum == pytest.approx([4e-28, 9e-28])
+
+
+@pytest.mark.parametrize("text", ["", "1.0 2e-14 5\n", "1.0 abc\n"])
+def test_read_spectrum_refuses_garbled_file(text):
+    with pytest.raises(ParameterError):
+        read_spectrum(text)
+
+
+def test_decade_poles():
+    assert decade_poles(0.1, 1e3) == pytest.approx([0.1, 1, 10, 100, 1000])
+    with pytest.raises(ParameterError):
+        decade_poles(3, 1e3)
+
+
+# ---------------------------------------------------------------------------
+# Code noise through the fold windows
+# ---------------------------------------------------------------------------
+
+def test_white_noise_code_follows_parseval():
+    # White noise S0 over 64 windows of T gives a charge variance of
+    # S0 64 T / 2, here (5e-28 x 64 x 256 us / 2)^0.5 = 64 fC = 12.8 LSB.
+    grid = np.linspace(1e-3, 2e5, 4000001)
+    code = window_code_noise(grid, np.full(grid.shape, 5e-28), 5e-9)
+    expected = math.sqrt(5e-28 * 64 * 256e-6 / 2) / 5e-15
+    assert code == pytest.approx(expected, rel=0.01)
+    double = window_code_noise(grid, np.full(grid.shape, 1e-27), 5e-9)
+    assert double == pytest.approx(expected * math.sqrt(2), rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Parameter file
+# ---------------------------------------------------------------------------
+
+def test_parameter_file_round_trip():
+    text = format_parameters(sample_parameters(), ["made by a test"])
+    assert text.startswith("# made by a test\n")
+    parsed = parse_parameters(text)
+    assert parsed["corner"] == "ss_0C_1v71"
+    assert parsed["fold_charge_points"] == 2
+    assert parsed["leakage_current"] == pytest.approx(-2e-16)
+    assert parsed["fold_charge_2"] == pytest.approx(-7e-17)
+
+
+@pytest.mark.parametrize("name", ["reference_current", "fold_charge_2",
+                                  "isns_noise_level_1", "corner",
+                                  "reference_noise_poles"])
+def test_missing_parameter_fails(name):
+    parameters = sample_parameters()
+    del parameters[name]
+    with pytest.raises(ParameterError):
+        format_parameters(parameters)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("reference_current", math.nan), ("capacitance", math.inf),
+    ("threshold_noise", "0.1mV"), ("corner", "ss 0C"),
+    ("fold_charge_points", 1.5), ("reference_current", -5e-9),
+    ("isns_noise_level_1", -1e-28), ("fold_charge_current_2", 5e-11)])
+def test_bad_value_fails(name, value):
+    parameters = sample_parameters()
+    parameters[name] = value
+    with pytest.raises(ParameterError):
+        format_parameters(parameters)
+
+
+def test_unknown_parameter_fails():
+    parameters = sample_parameters()
+    parameters["fold_charge_3"] = 1e-17
+    with pytest.raises(ParameterError):
+        format_parameters(parameters)
+
+
+@pytest.mark.parametrize("line", ["capacitance 2e-12", "capacitance = ",
+                                  "corner = tt_27C_1v80"])
+def test_garbled_file_fails(line):
+    text = format_parameters(sample_parameters()) + line + "\n"
+    with pytest.raises(ParameterError):
+        parse_parameters(text)
+
+
+# ---------------------------------------------------------------------------
+# Corner headers
+# ---------------------------------------------------------------------------
+
+def kit_lines(text):
+    return [line for line in text.splitlines()
+            if "parameters_" in line or "corners/" in line or "rescap/" in line]
+
+
+def test_header_of_typical_corner():
+    text = corner_header(HEADER, CORNERS["tt_27C_1v80"])
+    lines = text.splitlines()
+    assert lines[0] == "* tt_27C_1v80"
+    assert ".param MC_MM_SWITCH=0" in lines
+    assert ".temp 27" in lines and ".param vdd=1.8" in lines
+    assert ".option seed=1 reltol=1e-4" in lines
+    kit = "\n".join(kit_lines(text))
+    for part in ("parameters_fet_tt.spice", "parameters_res_nom.spice",
+                 "parameters_cap_nom.spice", "corners/tt.spice",
+                 "corners/tt/specialized_cells.spice",
+                 "rescap/res_typical__cap_typical.spice",
+                 "rescap/res_typical__cap_typical__lin.spice"):
+        assert part in kit
+    assert "_ss" not in kit and "high" not in kit and "/ss" not in kit
+
+
+def test_header_of_fast_corner_with_mismatch():
+    text = corner_header(HEADER, CORNERS["ff_70C_1v89"], seed=7)
+    lines = text.splitlines()
+    assert lines[0] == "* ff_70C_1v89"
+    assert ".param MC_MM_SWITCH=1" in lines
+    assert ".option seed=7 reltol=1e-4" in lines
+    assert ".temp 70" in lines and ".param vdd=1.89" in lines
+    kit = "\n".join(kit_lines(text))
+    for part in ("parameters_fet_ff.spice", "parameters_res_low.spice",
+                 "parameters_cap_low.spice", "corners/ff.spice",
+                 "corners/ff/specialized_cells.spice",
+                 "rescap/res_low__cap_low.spice",
+                 "rescap/res_low__cap_low__lin.spice"):
+        assert part in kit
+    # lines that the rewrite does not own stay as they were
+    assert ".param MC_PR_SWITCH=0" in lines
+    assert len(lines) == len(HEADER.splitlines())
+
+
+def test_header_of_own_corner_is_unchanged():
+    assert corner_header(HEADER, CORNERS["ss_0C_1v71"]) == HEADER
+
+
+@pytest.mark.parametrize("index", range(len(HEADER.splitlines())))
+def test_header_missing_a_line_fails(index):
+    lines = HEADER.splitlines()
+    removed = lines[index]
+    owned = ("* ", ".param MC_MM", "parameters_fet", "parameters_res",
+             "parameters_cap", "corners/", "rescap/", ".option seed", ".temp",
+             ".param vdd")
+    del lines[index]
+    text = "\n".join(lines) + "\n"
+    if any(mark in removed for mark in owned):
+        with pytest.raises(ParameterError):
+            corner_header(text, CORNERS["tt_27C_1v80"])
+    else:
+        corner_header(text, CORNERS["tt_27C_1v80"])
+
+
+def test_header_with_a_repeated_line_fails():
+    text = HEADER + ".temp 0\n"
+    with pytest.raises(ParameterError):
+        corner_header(text, CORNERS["tt_27C_1v80"])
+
+
+def test_header_of_unknown_corner_fails():
+    corner = dict(CORNERS["tt_27C_1v80"], process="nokit")
+    with pytest.raises(ParameterError):
+        corner_header(HEADER, corner)
+    corner = dict(CORNERS["tt_27C_1v80"], res="typical")
+    with pytest.raises(ParameterError):
+        corner_header(HEADER, corner)
+
+
+def test_limits_list_three_corners():
+    assert sorted(CORNERS) == ["ff_70C_1v89", "ss_0C_1v71", "tt_27C_1v80"]
+
+
+# ---------------------------------------------------------------------------
+# Worst case of the conversion time
+# ---------------------------------------------------------------------------
+
+def test_align_clocks_known_answer():
+    # 2 pF x 0.34 V / (5 nA x 1 us) = 136 clocks
+    assert align_clocks(2e-12, 0.34, 5e-9) == pytest.approx(136.0)
+
+
+def currents(first, second):
+    return [
+        {"where": "tt_27C_1v80, nominal", "reference_current": first[0],
+         "pass_current": first[1], "pedestal_current": first[2]},
+        {"where": "ff_70C_1v89, mismatch seed 3", "reference_current": second[0],
+         "pass_current": second[1], "pedestal_current": second[2]},
+    ]
+
+
+ALIGNS = [
+    {"where": "tt_27C_1v80, nominal", "capacitance": 2.1e-12,
+     "align_voltage": 0.33, "clocks": 137.0},
+    {"where": "ss_0C_1v71, nominal", "capacitance": 2.36e-12,
+     "align_voltage": 0.30, "clocks": 142.0},
+]
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_worst_case_in_both_orders(flip):
+    low = (4.91e-9, 109e-12, 100e-12)
+    high = (5.18e-9, 123e-12, 115e-12)
+    records = currents(low, high)
+    aligns = list(ALIGNS)
+    if flip:
+        records.reverse()
+        aligns.reverse()
+    worst, found = worst_case(sample_parameters(), records, aligns)
+    assert worst["reference_current"] == 4.91e-9
+    assert found["reference_current"][0] == "tt_27C_1v80, nominal"
+    assert worst["pedestal_current"] == 115e-12
+    assert worst["we_leakage_current"] == pytest.approx(8e-12)
+    assert found["pass_current"][0] == "ff_70C_1v89, mismatch seed 3"
+    assert worst["capacitance"] == 2.36e-12
+    assert worst["align_voltage"] == 0.30
+    assert found["align_clocks"][0] == "ss_0C_1v71, nominal"
+    # every other value is the corner's own
+    assert worst["threshold_noise"] == sample_parameters()["threshold_noise"]
+
+
+def test_worst_case_without_runs_fails():
+    with pytest.raises(ParameterError):
+        worst_case(sample_parameters(), [], ALIGNS)
