@@ -26,8 +26,11 @@ CORNER_LIBS = (("slow", "sky130_fd_sc_hd__ss_100C_1v60.lib"),
 
 def run(command, log, env=None, cwd=None):
     with open(log, "w") as output:
-        done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
-                              env=env, cwd=cwd)
+        try:
+            done = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT,
+                                  env=env, cwd=cwd)
+        except OSError as error:
+            raise ReportError(f"{command[0]} did not start: {error}") from None
     text = pathlib.Path(log).read_text()
     if done.returncode != 0:
         print(text[-3000:])

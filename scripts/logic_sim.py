@@ -17,6 +17,13 @@ def work_folder(name):
     return folder
 
 
+def call(command, folder):
+    try:
+        return subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ReportError(f"{command[0]} did not start: {error}") from None
+
+
 def run_testbench(name, top, sources, end_marker):
     """Compile and run top; the log's text once the run is known to be whole."""
     folder = work_folder(name)
@@ -25,17 +32,14 @@ def run_testbench(name, top, sources, end_marker):
     image.unlink(missing_ok=True)
 
     iverilog = os.environ.get("IVERILOG", "iverilog")
-    compiled = subprocess.run(
-        [iverilog, "-g2012", "-Wall", "-s", top, "-o", str(image)]
-        + [str(ROOT / source) for source in sources],
-        cwd=folder, capture_output=True, text=True)
+    compiled = call([iverilog, "-g2012", "-Wall", "-s", top, "-o", str(image)]
+                    + [str(ROOT / source) for source in sources], folder)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0 or not image.exists():
         print(compiled.stdout + compiled.stderr)
         raise ReportError(f"{top} did not compile")
 
-    ran = subprocess.run([os.environ.get("VVP", "vvp"), "-n", str(image)],
-                         cwd=folder, capture_output=True, text=True)
+    ran = call([os.environ.get("VVP", "vvp"), "-n", str(image)], folder)
     text = ran.stdout + ran.stderr
     log.write_text(text)
     check_simulation(text, ran.returncode, end_marker)

@@ -62,7 +62,7 @@ module fold_sequencer_harness #(
         if (!ok) begin
             failures++;
             if (failures <= PRINTED_FAILURES)
-                $display("FAIL %s at %0t ns: %s", NAME, $time, what);
+                $display("FAIL %s at %0d ns: %s", NAME, $time, what);
         end
     endfunction
 

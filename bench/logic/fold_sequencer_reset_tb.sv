@@ -69,7 +69,7 @@ module fold_sequencer_reset_tb;
             if ((^{up, dn, rst, done, count}) === 1'bx) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 20)
-                    $display("unknown output at %0t ns: up=%b dn=%b rst=%b done=%b count=%b",
+                    $display("unknown output at %0d ns: up=%b dn=%b rst=%b done=%b count=%b",
                              $time, up, dn, rst, done, count);
             end
         end

@@ -37,7 +37,7 @@ module fold_sequencer_tb;
         checks++;
         if (!ok) begin
             failures++;
-            $display("FAIL bench at %0t ns: %s", $time, what);
+            $display("FAIL bench at %0d ns: %s", $time, what);
         end
     endfunction
 
