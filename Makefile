@@ -14,7 +14,7 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling layout layout-picture plots clean
+.PHONY: all rtl unit sim test settling logic layout layout-picture plots clean
 
 all: rtl layout
 
@@ -90,6 +90,12 @@ plots: rtl layout
 	$(PYTHON) scripts/plot_frame.py $(SIM_DIR)/signal_wave.txt doc/frame_waves.png
 	signoff sim signoff/sokfoldslope.toml potentiostat_ac --corner tt_27C_1v80
 	$(PYTHON) scripts/plot_potentiostat.py $(POTENTIOSTAT_RUN) doc/potentiostat_loop.png
+
+# Reset test, logic bench on the model, and the stock flow of the sequencer.
+logic:
+	$(PYTHON) scripts/logic_reset.py
+	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) scripts/logic_flow.py
 
 # Potentiostat settling after a current step and after power-up (not in CI).
 settling:
