@@ -8,8 +8,9 @@
 // +jobs=FILE, one conversion a line as "sensor_current seed noise", where
 // noise is off, all, isns, reference, shot or threshold. Each conversion
 // prints one line:
-//   conversion JOB count N clocks M folds F current I
-// where F is the sequencer's fold total at done.
+//   conversion JOB count N clocks M folds F current I residue V
+// where F is the sequencer's fold total at done and V is vint - vth as the
+// integrator goes back into reset.
 module conversion_bench;
 
     parameter int FOLDS       = 64;
@@ -78,9 +79,10 @@ module conversion_bench;
         end
         if ($isunknown(count))
             $fatal(1, "conversion_bench: job %0d ended with an unknown count", job);
-        $display("conversion %0d count %0d clocks %0d folds %0d current %.6e",
-                 job, count, int'(($realtime - started) / 1000.0), sequencer.fold,
-                 current);
+        #1;
+        $display("conversion %0d count %0d clocks %0d folds %0d current %.6e residue %.6e",
+                 job, count, int'(($realtime - started - 1) / 1000.0), sequencer.fold,
+                 current, model.residue);
     endtask
 
     initial begin

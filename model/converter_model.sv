@@ -50,6 +50,7 @@ module converter_model (
 
     // state
     real    vint = 0.34;
+    real    residue = 0.0;
     real    shot_sample, isns_sample, reference_sample, threshold_sample;
     integer threshold_state;
 
@@ -380,6 +381,10 @@ module converter_model (
                                    * $dist_normal(threshold_state, 0, 1000000) * 1.0e-6;
             comp <= (vint + threshold_sample > 0.0);
         end
+
+        // residue left as reset closes
+        if (rst && !rst_held)
+            residue = vint;
 
         clk_held = clk;
         up_held  = up;

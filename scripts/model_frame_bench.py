@@ -26,17 +26,24 @@ def model_counts(folder, parameters):
     conversions = run_jobs(executable, folder / "frames", parameters, jobs, FOLDS,
                            workers=1)
     counts = model_math.counts_in_range(conversions)
-    return dict(zip(CURRENTS, counts))
+    residues = [conversion["residue"] * 1e3 for conversion in conversions]
+    return dict(zip(CURRENTS, counts)), dict(zip(CURRENTS, residues))
 
 
 def transistor_counts(folder, header, netlist):
     runs = run_frames(pathlib.Path.cwd(), folder, header, netlist, CURRENTS)
     counts = {name: check_count(run["count"]) for name, run in runs.items()}
-    return counts, runs["4na"]["iref_na"] * 1e-9
+    residues = {name: run["residue_mv"] for name, run in runs.items()}
+    return counts, residues, runs["4na"]["iref_na"] * 1e-9
 
 
-def frame_figures(model, transistor, model_reference, transistor_reference):
-    """Codes of both sides after their own zero frames, and their agreement."""
+def frame_figures(model, transistor, model_reference, transistor_reference,
+                  model_residues, transistor_residues):
+    """Codes of both sides after their own zero frames, and their agreement.
+
+    The residues (vint - vth at the end of each frame, mV) show where the
+    two sides part when the codes differ.
+    """
     figures = {}
     model_codes = {name: model[name] - model["zero"] for name in SIGNALS}
     transistor_codes = {name: transistor[name] - transistor["zero"] for name in SIGNALS}
@@ -49,6 +56,9 @@ def frame_figures(model, transistor, model_reference, transistor_reference):
         figures[f"ideal_{name}_model"] = UP_CLOCKS * CURRENTS[name] / model_reference
         figures[f"ideal_{name}_transistor"] = (UP_CLOCKS * CURRENTS[name]
                                                / transistor_reference)
+    for name in CURRENTS:
+        figures[f"residue_{name}_model_mv"] = model_residues[name]
+        figures[f"residue_{name}_transistor_mv"] = transistor_residues[name]
     figures["agreement_lsb"] = model_math.agreement_lsb(model_codes, transistor_codes)
     figures["iref_na_model"] = model_reference * 1e9
     figures["iref_na_transistor"] = transistor_reference * 1e9
@@ -73,11 +83,12 @@ def main():
     (folder / "parameters").mkdir(parents=True, exist_ok=True)
     parameters = model_parameters.write_parameters(folder / "parameters", header,
                                                    netlist, corner)
-    model = model_counts(folder / "model", parameters)
+    model, model_residues = model_counts(folder / "model", parameters)
     reference = model_math.read_parameter(parameters, "reference_current")
-    transistor, transistor_reference = transistor_counts(folder / "frames", header,
-                                                         netlist)
-    print_figures(frame_figures(model, transistor, reference, transistor_reference))
+    transistor, transistor_residues, transistor_reference = transistor_counts(
+        folder / "frames", header, netlist)
+    print_figures(frame_figures(model, transistor, reference, transistor_reference,
+                                model_residues, transistor_residues))
 
 
 if __name__ == "__main__":

@@ -19,7 +19,8 @@ RESET_CLOCKS = 8
 CLOCK_PERIOD = 1e-6
 
 _CONVERSION = re.compile(
-    r"^conversion (\d+) count (\d+) clocks (\d+) folds (\d+) current (\S+)$")
+    r"^conversion (\d+) count (\d+) clocks (\d+) folds (\d+) current (\S+)"
+    r" residue (\S+)$")
 _JOBS = re.compile(r"^jobs (\d+)$")
 
 
@@ -50,16 +51,20 @@ def read_conversions(text, jobs, folds):
             match = _CONVERSION.match(line)
             if not match:
                 raise ModelError(f"garbled conversion line: {line!r}")
-            job, count, clocks, seen, current = match.groups()
+            job, count, clocks, seen, current, residue = match.groups()
             job = int(job)
             if job in conversions:
                 raise ModelError(f"conversion {job} is printed twice")
             try:
                 current = float(current)
+                residue = float(residue)
             except ValueError:
-                raise ModelError(f"garbled current in {line!r}") from None
+                raise ModelError(f"garbled current or residue in {line!r}") from None
+            if not (math.isfinite(current) and math.isfinite(residue)):
+                raise ModelError(f"current or residue is not finite in {line!r}")
             conversions[job] = {"count": int(count), "clocks": int(clocks),
-                                "folds": int(seen), "current": current}
+                                "folds": int(seen), "current": current,
+                                "residue": residue}
         elif line.startswith("jobs"):
             match = _JOBS.match(line)
             if not match:

@@ -104,8 +104,8 @@ def test_agreement_needs_the_same_currents():
 
 
 # Icarus output
-GOOD = """conversion 0 count 349 clocks 16881 folds 64 current 0.000000e+00
-conversion 1 count 8586 clocks 25118 folds 64 current 2.500000e-09
+GOOD = """conversion 0 count 349 clocks 16881 folds 64 current 0.000000e+00 residue -1.5e-03
+conversion 1 count 8586 clocks 25118 folds 64 current 2.500000e-09 residue -2.0e-03
 jobs 2
 """
 
@@ -115,6 +115,12 @@ def test_reads_conversions():
     assert [c["count"] for c in conversions] == [349, 8586]
     assert conversions[1]["clocks"] == 25118
     assert conversions[1]["current"] == pytest.approx(2.5e-9)
+    assert conversions[0]["residue"] == pytest.approx(-1.5e-3)
+
+
+def test_garbled_residue_fails():
+    with pytest.raises(ModelError):
+        read_conversions(GOOD.replace("residue -2.0e-03", "residue nan"), 2, 64)
 
 
 def test_missing_conversion_fails():
