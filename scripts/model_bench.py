@@ -92,6 +92,7 @@ def run_jobs(executable, folder, parameters, jobs, folds, workers=WORKERS):
 # Figures
 # ---------------------------------------------------------------------------
 
+# 41 points from 0 to 5 nA, noise off
 def linearity(executable, folder, parameters):
     currents = [INL_TOP * step / INL_STEPS for step in range(INL_STEPS + 1)]
     conversions = run_jobs(executable, folder / "inl", parameters,
@@ -123,6 +124,7 @@ def source_noise(executable, folder, parameters, reference_current, noise):
     return model_math.rms_deviation(errors)
 
 
+# 5 nA on the worst-case parameters, noise off
 def conversion_time(executable, folder, worst):
     conversion = run_jobs(executable, folder / "worst", worst,
                           [(WORST_CURRENT, 1, "off")], FOLDS)[0]
