@@ -320,3 +320,32 @@ def test_worst_case_in_both_orders(flip):
 def test_worst_case_without_runs_fails():
     with pytest.raises(ParameterError):
         worst_case(sample_parameters(), [], ALIGNS)
+
+
+# ---------------------------------------------------------------------------
+# Fit check through the fold windows
+# ---------------------------------------------------------------------------
+
+def write_spectrum(path, frequency, spectrum):
+    path.write_text("".join(f" {f:.10e}  {math.sqrt(s):.10e}\n"
+                            for f, s in zip(frequency, spectrum)))
+
+
+def test_fit_spectrum_accepts_shaped_noise(tmp_path):
+    from model_parameters import fit_spectrum
+    frequency = np.logspace(-1, 6, 141)
+    write_spectrum(tmp_path / "noise.txt", frequency,
+                   shaped_noise(frequency, 6e-28, [1.0], [4e-27]))
+    fit = fit_spectrum(tmp_path / "noise.txt", "isns_noise", 256e-6, 388e-6)
+    assert fit["white"] == pytest.approx(6e-28, rel=1e-4)
+    assert fit["codes"]["fit"] == pytest.approx(fit["codes"]["spectrum"], rel=1e-3)
+
+
+def test_fit_spectrum_refuses_a_peak_it_cannot_follow(tmp_path):
+    from model_parameters import fit_spectrum
+    frequency = np.logspace(-1, 6, 141)
+    peak = 1e-25 * np.exp(-np.log(frequency / 40.0) ** 2 / 0.1)
+    write_spectrum(tmp_path / "noise.txt", frequency,
+                   shaped_noise(frequency, 6e-28, [], []) + peak)
+    with pytest.raises(ParameterError):
+        fit_spectrum(tmp_path / "noise.txt", "isns_noise", 256e-6, 388e-6)
