@@ -16,22 +16,24 @@ goes on rising below 1 Hz. Both end at 10 kHz and are flat above it. Each fit
 is checked through the fold windows of the count (64 windows of 256 us, one
 every 388 us at 2.5 nA, down windows for the reference) from 1 Hz to 10 kHz,
 and it must give the code noise of its own spectrum within 5 %. The table
-gives the figures printed by ``signoff sim signoff/sokfoldslope.toml
-model_params --corner NAME`` on the extracted core and the schematic
-potentiostat and reference, in LSB of 5 nA x 1 us.
+gives the figures that scripts/model_parameters.py printed when run as a
+command bench by ``signoff sim`` at each corner, on the extracted core and the
+schematic potentiostat and reference, in LSB of 5 nA x 1 us. The trial bench
+entry used for these runs is not kept in the configuration.
 
-======================================  ===========  ===========
-Figure                                  ss_0C_1v71   tt_27C_1v80
-======================================  ===========  ===========
-isns, fit, 1 Hz to 10 kHz               0.4996       0.4888
-isns, spectrum, 1 Hz to 10 kHz          0.5041       0.4938
-isns, fit, 1 Hz to 1 MHz                0.5098       0.4994
-isns, spectrum, 1 Hz to 1 MHz           0.5218       0.5142
-reference, fit, 1 Hz to 10 kHz          0.3950       0.3897
-======================================  ===========  ===========
+======================================  ===========  ===========  ===========
+Figure                                  ss_0C_1v71   tt_27C_1v80  ff_70C_1v89
+======================================  ===========  ===========  ===========
+isns, fit, 1 Hz to 10 kHz               0.4996       0.4888       0.4859
+isns, spectrum, 1 Hz to 10 kHz          0.5041       0.4938       0.4916
+isns, fit, 1 Hz to 1 MHz                0.5098       0.4994       0.4970
+isns, spectrum, 1 Hz to 1 MHz           0.5218       0.5142       0.5146
+reference, fit, 1 Hz to 10 kHz          0.3950       0.3897       0.3848
+reference, spectrum, 1 Hz to 10 kHz     0.3949       0.3896       0.3847
+======================================  ===========  ===========  ===========
 
-The flat fit above 10 kHz leaves out about 2 % of the isns code noise, which
-the model therefore reads low by that much.
+The flat fit above 10 kHz leaves out 2 to 3.5 % of the isns code noise, which
+the model therefore misses.
 
 The potentiostat_ac bench gives 0.519 LSB at ss_0C_1v71 for the same
 spectrum, whose densities at 10 Hz and 2.6 kHz agree with this run to four
