@@ -84,12 +84,15 @@ test: rtl layout unit
 # ---------------------------------------------------------------------------
 
 POTENTIOSTAT_RUN := $(BUILD)/signoff/sokfoldslope.sim.potentiostat_ac/spec/potentiostat_ac/tt_27C_1v80
+MODEL_RUN        := $(BUILD)/signoff/sokfoldslope.sim.model/spec/model/ss_0C_1v71/model
 
 plots: rtl layout
 	$(MAKE) sim CORNER=tt_27C_1v80 ISENS=4e-9
 	$(PYTHON) scripts/plot_frame.py $(SIM_DIR)/signal_wave.txt doc/frame_waves.png
 	signoff sim signoff/sokfoldslope.toml potentiostat_ac --corner tt_27C_1v80
 	$(PYTHON) scripts/plot_potentiostat.py $(POTENTIOSTAT_RUN) doc/potentiostat_loop.png
+	signoff sim signoff/sokfoldslope.toml model --corner ss_0C_1v71
+	$(PYTHON) scripts/plot_model.py $(MODEL_RUN) doc
 
 # Reset test, logic bench on the model, and the stock flow of the sequencer.
 logic:

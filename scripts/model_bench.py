@@ -92,6 +92,14 @@ def run_jobs(executable, folder, parameters, jobs, folds, workers=WORKERS):
 # Figures
 # ---------------------------------------------------------------------------
 
+# Tables for the datasheet's plots (scripts/plot_model.py)
+def write_table(path, names, rows):
+    with open(path, "w") as table:
+        table.write(",".join(names) + "\n")
+        for row in rows:
+            table.write(",".join(f"{value!r}" for value in row) + "\n")
+
+
 # 41 points from 0 to 5 nA, noise off
 def linearity(executable, folder, parameters):
     currents = [INL_TOP * step / INL_STEPS for step in range(INL_STEPS + 1)]
@@ -99,6 +107,8 @@ def linearity(executable, folder, parameters):
                            [(current, 1, "off") for current in currents], FOLDS)
     counts = model_math.counts_in_range(conversions)
     codes = [count - counts[0] for count in counts]
+    write_table(folder / "inl.csv", ("current_a", "count", "code"),
+                zip(currents, counts, codes))
     return {"inl_lsb": model_math.endpoint_inl(currents, codes),
             "zero_count": counts[0]}
 
@@ -107,6 +117,8 @@ def code_noise(executable, folder, parameters):
     jobs = [(NOISE_CURRENT, seed, "all") for seed in range(1, CONVERSIONS + 1)]
     conversions = run_jobs(executable, folder / "noise_all", parameters, jobs, FOLDS)
     counts = model_math.counts_in_range(conversions)
+    write_table(folder / "codes_2p5na.csv", ("seed", "count"),
+                zip(range(1, CONVERSIONS + 1), counts))
     return model_math.rms_deviation(counts), sum(counts) / len(counts)
 
 
