@@ -24,8 +24,10 @@ The core (integrator, bridge, reset switch, integrating capacitor and vcm
 filter) is drawn and extracted. The potentiostat, reference, comparator and
 drivers are simulated as schematics with junction areas and estimated wire
 loads. Every figure below names its run and says whether it comes from the
-schematic or the extracted core. The model of full conversions is not built
-yet.
+schematic or the extracted core. Full 14-bit conversions, which are too long
+for transistors, run on a real-number model whose parameters come from block
+runs at the same corner (section 6). The sequencer has its own testbench,
+reset test and trip through the kit's OpenROAD flow (section 7).
 
 2 Pins
 ======
@@ -117,8 +119,10 @@ Iped is a 100 pA pedestal sink on WE, which keeps the count positive and the
 potentiostat biased at zero sensor current. The host subtracts N0, the count
 of a conversion at zero sensor current, which holds Iped and the constant
 switch charge. A conversion that reaches 34,000 clocks ends with count 65,535
-(over-range). count is not clipped at 16,383, so a reference up to 4.4 % low
-still converts 5 nA within 34 ms.
+(over-range). count is not clipped at 16,383, so a reference somewhat below
+5 nA still converts 5 nA. With the largest pedestal and longest align phase
+found over the corners and mismatch, the reference may fall to 4.81 nA
+(3.9 % low) before a 5 nA conversion reaches 34 ms (section 6).
 
 4 Calibration and host timing
 =============================
@@ -261,6 +265,18 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - 28.7
      - 30.6
      - uA
+   * - Gain error before calibration, 1 nA and 4 nA (frame, extracted core, CI)
+     - reported
+     - +1.56, -0.39
+     - +1.56, +0.59
+     - -2.34, -2.34
+     - %
+   * - Gain error before calibration, full conversion at 2.5 nA (model)
+     - reported
+     -
+     - +0.56
+     -
+     - %
    * - N0, 10 mismatch samples (zero_frame, extracted core, CI)
      - 1 or more
      - 2 to 4
@@ -398,6 +414,22 @@ each run folder (cells.spice) shows, although the sign-off command's table
 labels every row as met on the schematic. With the schematic core, before
 the core was drawn, 10 mismatch samples at ff_70C_1v89 counted 3 to 4.
 
+The gain error is the code against Is x 128 / 5 nA, before any calibration
+of Iref. On the short frame one count is 3.9 % of the 1 nA code, so that row
+mostly shows quantisation. The full conversion on the model at
+ss_0C_1v71 gives a mean code of 8237.6 at 2.5 nA against 8192 for a 5 nA
+reference, which is the reference's own error (4.972 nA).
+
+The frame and zero_frame benches run at ngspice's default gmin of 1 pS,
+which puts about 25 pA of extra current on the pass path at tt_27C_1v80
+(the design note on the short frame of the model and the transistors
+measured the up-ramp at both settings). A trial of
+the frame with gmin at 1e-15, like every block run of the model, gave
+count_zero 2 where the table's run gave 3, and errors of +1.26 and +1.03 LSB
+at ss_0C_1v71 (1 and 4 nA) and +0.08 LSB at ff_70C_1v89 (1 nA), all within
+the limits. The frame benches were left at the default, and the model_frame
+bench runs its own transistor frames at 1e-15.
+
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
 in the count, which integrates the .noise spectrum of isns from 1 Hz to
@@ -407,7 +439,278 @@ channel noise from ngspice's per-device contributions, never more than
 2q(Is + Iped), because that channel noise stands in for the sensor's shot
 noise above the loop crossover.
 
-6 Crossings
+6 Full conversions on the model
+===============================
+
+A full conversion (2^14 up-clocks in 64 folds) lasts up to 34 ms, which is
+far beyond a transistor run, so full conversions run on a real-number
+SystemVerilog model of the analog path around the real ``fold_sequencer`` in
+Icarus. Each clock interval adds the charge
+
+    dQ = (up (Is + Iped + Iwe + i_isns) - dn (Iref + i_ref) + Ileak) dt
+
+to the integrating capacitance, the residual charge per fold is added at each
+fall of up, rst holds vint at its reset level, and the comparator samples vint
+plus its threshold noise at each falling edge of clk. Current noise comes from
+seeded sequences, a white sample a clock plus first-order autoregressive
+sections whose levels are fitted to the .noise spectra of the blocks. The
+sensor's shot noise 2q Is enters only through a one-pole low-pass at the
+potentiostat loop's crossover. Above the crossover the pass device's channel
+noise, which is already in the isns spectrum, takes its place, so the shot
+noise is counted once.
+
+The ``model`` bench makes its own block runs through the corner's models and
+netlist (extracted core, schematic potentiostat, reference and comparator),
+writes the parameter file, and then runs the conversions. The table gives
+the parameters at ss_0C_1v71 and the run that gives each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 48
+
+   * - Parameter
+     - ss_0C_1v71
+     - Block run
+   * - Iref
+     - 4.972 nA
+     - potentiostat and reference, operating point at zero sensor current
+   * - Iped, WE leakage and 100 Gohm
+     - 99.3 pA, 6.2 pA
+     - same run, pedestal read across 1 ohm
+   * - Integrating capacitance
+     - 2.357 pF
+     - charge run on the extracted core, Ccell 100 nF
+   * - vint after reset minus vth
+     - 0.302 V
+     - same run, before the align phase
+   * - Residual charge per fold
+     - -0.098, -0.091, -0.072 fC
+     - same run at pass currents of 0.11, 2.61 and 5.11 nA
+   * - Leakage into sum
+     - 0.17 aA
+     - leakage run on the extracted core at three vint levels
+   * - Threshold noise
+     - 0.154 mV rms
+     - .noise of the extracted integrator and the preamplifier, 30 Hz to 1 MHz
+   * - isns noise
+     - 25.2 fA/rtHz white, sections at 1 and 10 Hz
+     - .noise of the potentiostat at 2.5 nA, Ccell 100 nF, fitted 1 Hz to 10 kHz
+   * - Reference noise
+     - 21.9 fA/rtHz white, sections from 0.1 Hz to 1 kHz
+     - .noise of the reference output, fitted 0.1 Hz to 10 kHz
+   * - Loop crossover
+     - 0.56 Hz
+     - .ac of sensor current to isns
+
+The table gives the model's figures. Each comes from ``signoff sim
+signoff/sokfoldslope.toml model --corner ss_0C_1v71`` (4 to 5 minutes) or
+``signoff sim signoff/sokfoldslope.toml model_frame --corner tt_27C_1v80``
+(6 minutes), which CI repeats with the same seeds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 10
+
+   * - Figure (bench)
+     - Limit
+     - Value
+     - Unit
+   * - INL, end-point fit, 41 points from 0 to 5 nA, noise off (model)
+     - 2
+     - 0.625
+     - LSB
+   * - Code noise at 2.5 nA, 64 conversions (model)
+     - 1.2 (0.9 stretch)
+     - 0.864
+     - LSB rms
+   * - Conversion time at 5 nA, worst case (model)
+     - 34
+     - 33.62
+     - ms
+   * - Reference margin at that case (model)
+     - reported
+     - 2.1
+     - %
+   * - Short frame codes at 1 and 4 nA, model against transistors, tt (model_frame)
+     - 1
+     - 1
+     - LSB
+
+.. image:: model_transfer.png
+
+The INL is the saw-tooth of the integer codes against the end-point line,
+because the 41 inputs step by 411.9 LSB. The fold charge changes by 0.026 fC
+from 0 to 5 nA. Most of that change is a gain error, and its bow from a
+straight line, 0.006 fC at mid-range, adds 0.08 LSB over 64 folds.
+
+Each of the 64 conversions at 2.5 nA draws its noise from its own seed. The
+histogram shows the counts.
+
+.. image:: model_histogram.png
+
+The floor that shot noise and quantisation set can be computed by hand at
+ss_0C_1v71. The pass current of 2.605 nA over the up-time of 16.384 ms gives
+sqrt(q I T) = 2.62 fC, which is 0.526 LSB of 4.972 fC. A shot-limited reference
+over the down-time of 8.58 ms gives the same 0.526 LSB, and quantisation gives
+0.289 LSB. Together they make 0.80 LSB rms, so the model's 0.864 LSB sits 8 %
+above that floor. The bench also runs each source alone, with the 64 inputs
+spread over one LSB, so that each figure holds that source and the
+quantisation. Taking the quantisation out by hand gives the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 14
+
+   * - Source alone, 2.5 nA, ss_0C_1v71 (model)
+     - Printed
+     - Without quantisation
+   * - Reference current, white and flicker
+     - 0.635
+     - 0.565
+   * - isns (pass device channel noise and OTA_P)
+     - 0.589
+     - 0.512
+   * - Threshold noise
+     - 0.304
+     - 0.089
+   * - Sensor shot noise through the loop's low-pass
+     - 0.303
+     - 0.083
+   * - Quantisation (no noise)
+     - 0.291
+     -
+
+The reference dominates. Its white noise is 0.30 of the shot noise of 5 nA in
+power, because the mirror runs in strong inversion, but its flicker noise
+below 10 Hz adds more than that saves. Because every conversion draws its own
+seed, each sees an independent sample of the flicker below 1 Hz, whereas 64
+conversions in a row (2.2 s) share the noise below about 0.5 Hz. So the
+figure overstates what a host sees over one record. The isns fit is flat
+above 10 kHz, where the spectrum rises, and misses 2 to 3.5 % of the isns
+share.
+
+The conversion-time row runs its 5 nA conversion on a parameter file that
+takes the worst value of three parameters over the three corners at nominal
+devices and over 10 mismatch samples a corner (seeds 1 to 10) of the
+potentiostat and reference. The bench finds each one in its own runs, as the
+table gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 20 44
+
+   * - Parameter
+     - Worst value
+     - Found at
+   * - Lowest Iref
+     - 4.912 nA
+     - ss_0C_1v71, mismatch seed 1
+   * - Largest pass current at zero sensor current (Iped, WE leakage and the sensor's 100 Gohm)
+     - 123.1 pA
+     - ff_70C_1v89, mismatch seed 7
+   * - Longest align phase, C (vint after reset - vth) / Iref
+     - 143.0 clocks
+     - ss_0C_1v71, nominal devices (capacitor high)
+
+That conversion takes 33,624 clocks and counts 17,086. The reference could
+fall a further 2.1 % before it reached 34,000 clocks, that is to 4.81 nA or
+3.9 % below 5 nA. A conversion that ends over range, with count 65,535,
+gives no conversion time, so the row fails rather than reading 34.0 ms. The
+planted fault of a 21st unit in the reference stack lowers the worst Iref to
+4.672 nA and shows this.
+
+The model's short frame (2 folds of 64 clocks, noise off) on parameters from
+block runs at tt_27C_1v80 gave counts of 3, 28 and 104 at 0, 1 and 4 nA. The
+whole circuit on transistors, run in the same bench with gmin at 1e-15 like
+the block runs, gave 2, 28 and 104. The codes are 25 and 101 against 26 and
+102, so the agreement is 1 LSB. The transistor waveform shows that the switch
+charge arrives as +1.2 fC at each change from up to down and -1.3 fC at each
+change back, while the model adds their net of -0.11 fC at each fall of up.
+The transistor zero frame takes one more down-clock on a decision 0.06 mV
+from the threshold, which the model, with one charge a fold, does not follow.
+
+7 Logic
+=======
+
+The sequencer ``fold_sequencer`` is checked by its own testbench around the
+model, by a reset test and by the kit's stock OpenROAD flow. The table gives
+the figures of ``signoff sim signoff/sokfoldslope.toml BENCH`` for each
+bench (``make logic`` runs all three in about 3 minutes).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 20
+
+   * - Figure (bench)
+     - Limit
+     - Value
+   * - Failures of the self-checking testbench (logic_bench)
+     - 0
+     - 0 of 2,765,691 checks in 44 conversions
+   * - Unknown outputs after reset is released (logic_reset)
+     - 0
+     - 0 over 607 clocks and 4 conversions
+   * - Route violations, detailed-route DRC (logic_flow)
+     - 0
+     - 0, and 0 antenna violations
+   * - Worst slack, slow Liberty ss_100C_1v60 (logic_flow)
+     - 0 ns
+     - 1.319 ns hold, 394.07 ns setup
+   * - Worst slack, fast Liberty ff_n40C_1v95 (logic_flow)
+     - 0 ns
+     - 0.249 ns hold, 397.93 ns setup
+
+The testbench runs the sequencer on the model's nominal parameters (5 nA,
+100 pA, 2 pF, no noise), so it needs no transistor run. A clock-by-clock
+checker predicts up, dn, rst, done and count from the sequence of section 3
+and compares all five at every clock, and checks that up and dn are never
+both high and that no output is unknown. Directed cases cover counts at six
+currents from 0 to 5 nA with full folds and 26 currents with short folds,
+over-range at 6 nA (done exactly 34,000 clocks after start, count 65,535), a
+fold whose DOWN is skipped, stray starts in RESET, ALIGN, UP and DOWN, start
+held high (one clock of DONE, then the next conversion), reset in mid
+conversion, and done and count held while idle. A count passes when it lies
+between ideal - 1.5 - p/2 and ideal + 1, with p = (Is + Iped) / Iref,
+because the align phase and the last fold each end within a reference step
+of the threshold and comp is decided half a clock before it is sampled.
+
+The reset test starts with every input and flip-flop unknown, releases
+rst_n and drives the inputs as a host and the comparator would. Any x or z
+on up, dn, rst, done or count at a clock after the release counts as a
+failure.
+
+The flow script takes the RTL through synthesis, placement, clock tree and
+routing on sky130hd with a 1 MHz clock and a 5 % derate, repairing the slow
+and fast corners together. The kit has no Liberty at ss_0C_1v71 or
+ff_70C_1v89, so the nearest ones outside them are used. The sequencer
+synthesises to 326 cells (3,143 um2) and places in 4,521 um2 at 52 %
+utilisation. Route violations and slack are read from the final database,
+one corner's Liberty at a time.
+
+The table lists the planted faults. Each is a patch that the sign-off run
+applies to a copy, and each must make its row fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Fault
+     - Row
+     - Effect
+   * - Pedestal sink removed
+     - pedestal_current
+     - no pedestal on WE
+   * - Isolated p-well's tap on vss
+     - LVS of the core
+     - netlist mismatch
+   * - 21st unit in the reference stack
+     - model_conversion_time
+     - worst Iref 4.672 nA, 5 nA ends over range
+   * - DOWN never skipped
+     - logic_bench
+     - 151 failures
+
+8 Crossings
 ===========
 
 Each block's shortest bench was run once outside CI at the crossings that the
@@ -522,7 +825,7 @@ The comparator's delay was 4.3, 10.5 and 3.2 ns and its supply current 4.2,
 4.0 and 4.4 uA at the three crossings. The whole-circuit frame and the charge
 and leakage benches were not run at the crossings.
 
-7 Layout
+9 Layout
 ========
 
 The core is drawn by ``make layout`` from the kit's device generators and
@@ -537,8 +840,8 @@ caught by LVS. The core measures 41,451 um2.
 
 .. image:: core_layout.png
 
-8 Design choices
-================
+10 Design choices
+=================
 
 The folded dual slope keeps the capacitor at 2 pF, and carrying each residue
 into the next fold removes the comparator offset and the reset charge from the
@@ -628,8 +931,8 @@ The comparator is a PMOS-input preamplifier, a StrongARM latch and a NAND
 set-reset latch. It evaluates while clk is low and holds its decision to the
 next falling edge.
 
-9 Known limitations
-===================
+11 Known limitations
+====================
 
 The circuit has the following limitations.
 
@@ -639,12 +942,10 @@ The circuit has the following limitations.
 * The leakage into sum follows the integrator's offset at about 22 fA/mV on
   the extracted core, so an offset above about 4 mV at ff_70C_1v89 would
   reach the limit. Ten samples reached 62 fA.
-* The whole-circuit frame was not run at the crossings of section 6.
-
-10 Model
-========
-
-The real-number model of full conversions is not built yet. When it is, its
-conversion-time bench must fail on count 65,535, and must run its 5 nA
-conversion with the lowest Iref found over the corners and the mismatch run,
-so that a conversion that times out can never pass the 34 ms row.
+* The whole-circuit frame was not run at the crossings of section 8.
+* The model adds one residual charge a fold, so a short frame whose decision
+  lies within about 0.1 mV of the threshold can differ from the transistors
+  by one count (section 6).
+* The model's code noise draws every conversion from its own seed, which
+  overstates the flicker noise of the reference in one record of 64
+  conversions.

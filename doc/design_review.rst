@@ -41,7 +41,7 @@ stands and the test or run that covers it.
      - serious
      - OTA_P keeps A_P(f) x en at or below 0.35 uV/rtHz, the Vpol source is
        1 kohm, and the model takes the isns noise spectrum from a .noise run.
-     - potentiostat_ac (isns noise figures), model_code_noise (pending)
+     - potentiostat_ac (isns noise figures), model_code_noise
    * - R2
      - With the pass device at Vds = 65 mV its current moves 2.8 %/mV with its
        drain, and isns sits at different voltages on sum and on dump. The fold
@@ -53,7 +53,7 @@ stands and the test or run that covers it.
        charge bench refers the charge to the pass current at the operating
        point, with isns on dump, so a change while isns is on sum stays in
        the residual.
-     - residual_charge_spread, model_inl (pending)
+     - residual_charge_spread, model_inl
    * - R3
      - At ff and 70 C five minimum junctions on sum leak 0.35 pA, and
        ngspice's default gmin adds 0.7 pA a junction.
@@ -77,13 +77,14 @@ stands and the test or run that covers it.
      - moderate
      - The sequencer samples comp at the end of UP and skips DOWN when vint
        is already below vth.
-     - pedestal_count; the planted fault that removes the pedestal (pending)
+     - pedestal_count, pedestal_current and its planted fault (no pedestal
+       sink)
    * - R6
      - With full scale equal to the nominal reference, codes clip when Iref is
        low.
      - moderate
      - count is a raw 16-bit total. Over-range is only the 34,000-clock limit.
-     - model_conversion_time, model_inl (pending)
+     - model_conversion_time, model_inl
    * - R7
      - A polarised sensor never gives zero current, so N0 comes from
        production test at one temperature and drifts about 6 LSB over 0 to
@@ -115,7 +116,8 @@ stands and the test or run that covers it.
      - caution
      - A strong-inversion cascoded mirror with long channels, and Iref
        printed at each corner.
-     - model_conversion_time (pending), iref_na of frame and potentiostat_dc
+     - model_conversion_time, iref_na of frame and potentiostat_dc, and the
+       planted fault of a 21st unit in the reference stack
    * - S1
      - The count weights isns noise through 64 windows spread over 25 ms, so
        most of its response lies below 40 Hz, where the potentiostat loop does
@@ -127,7 +129,7 @@ stands and the test or run that covers it.
        10 kHz, weighted by the window train at 2.5 nA. The first circuit
        gave 1.19 LSB. After R12 and R13 the potentiostat's excess over the
        pass stack's channel noise is 0.27 to 0.33 LSB on the schematic.
-     - isns_excess_noise, model_code_noise (pending)
+     - isns_excess_noise, model_code_noise
    * - S2
      - The plan let N0 be taken with the sensor unpolarised by lowering vpol.
        The NMOS pass device can only source current, so WE is left to the
@@ -157,11 +159,13 @@ stands and the test or run that covers it.
        out at 34,000 clocks, which meets its 34 ms limit, and it runs only at
        the slow corner with nominal Iref.
      - moderate
-     - Not built yet. The model's conversion-time bench must fail on count
-       65,535 and must run its 5 nA conversion with the lowest Iref found
-       over the corners and the mismatch run. The rule stands in the
-       datasheet's section on the model.
-     - model_conversion_time (pending)
+     - The model bench gives no conversion time when its 5 nA conversion
+       ends on count 65,535, so the row fails. That conversion runs with the
+       lowest Iref, the largest pass current at zero sensor current and the
+       longest align phase found over the three corners and 10 mismatch
+       samples a corner.
+     - model_conversion_time, and the planted fault of a 21st unit in the
+       reference stack, which leaves it without a figure
    * - R12
      - OTA_P's balanced output was vdd minus the Vsg of its PMOS load, while
        the pass gate needs Vpol plus the Vgs of the pass device. At

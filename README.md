@@ -54,25 +54,36 @@ sokfoldslope datasheet, section 5, has all corners.
 | Potentiostat phase margin, worst corner | 103.5 deg | 45 deg | schematic, `signoff sim ... potentiostat_ac --corner ss_0C_1v71` |
 | Potentiostat excess isns noise in the count at 2.5 nA (.noise estimate) | 0.298 LSB rms | 0.40 LSB (own share) | schematic, potentiostat_ac at tt_27C_1v80 |
 | WE error over 0.1 to 5 nA, worst corner | 30.6 mV | 50 mV (own row) | schematic, `signoff sim ... potentiostat_dc --corner ff_70C_1v89` |
+| INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.625 LSB | 2 LSB | model, `signoff sim ... model --corner ss_0C_1v71` |
+| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.864 LSB rms | 1.2 LSB (0.9 stretch) | model, same run |
+| Conversion time at 5 nA, worst Iref, pedestal and align over corners and mismatch | 33.62 ms | 34 ms | model, same run |
+| Short frame codes, model against transistors | 1 LSB | 1 LSB | model and extracted core, `signoff sim ... model_frame --corner tt_27C_1v80` |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, `make logic` |
+| Route violations, worst slack at slow and fast Liberty | 0, 1.319 ns, 0.249 ns | 0, 0 ns, 0 ns | stock OpenROAD flow, `make logic` |
 
-Figures not met stand in `signoff/pending` with their reasons, together with
-the parts not built yet: the model of full conversions, the logic bench,
-reset test and flow, and the planted faults of the model and the logic.
+Every row of the specification is met, and `signoff/pending` is empty. The
+datasheet gives the figures at every corner, the model's parameters and
+noise by source, and the reason for each design choice.
 
 ## 3 Use
 
 Two commands are needed on a machine with the kit under `$PDK_ROOT`, ngspice
-45 with d_cosim, Icarus Verilog, Magic, netgen and KLayout:
+45 with d_cosim, Icarus Verilog, Magic, netgen, KLayout, Yosys, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`:
 
 | Command | What it does |
 |---|---|
-| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing both counts, the ideal and the error |
+| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (5 to 11 minutes) |
 | `make test` | builds the drawn core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that every
 failure stands in `signoff/pending` with its reason, and CI passes on it.
+
+Other targets are `make logic` (the sequencer's testbench, reset test and
+flow), `make plots` (the datasheet's plots from fresh runs, which needs
+matplotlib), `make layout-picture` and `make settling`.
 
 ## 4 Files
 
@@ -83,8 +94,10 @@ The table lists where each part lives.
 | `analog/` | one subcircuit a block: potentiostat, reference, bridge, integrator, core, comparator, and the analog top `sokfoldslope` |
 | `layout/` | Magic Tcl script of the drawn core (`make layout`), and the script of its picture |
 | `rtl/` | `fold_sequencer` and its d_cosim wrapper |
-| `bench/` | ngspice decks, one a bench, and the shared frame circuit |
-| `scripts/` | the frame command bench and its arithmetic |
+| `model/` | real-number model of the analog path and its conversion testbench |
+| `flow/` | the sequencer's design for the stock OpenROAD flow |
+| `bench/` | ngspice decks, one a bench, deck bodies of the command benches, and the sequencer's testbenches under `bench/logic/` |
+| `scripts/` | command benches (frame, model, model_frame, logic), their arithmetic, and the plot scripts |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
-| `tests/` | unit tests of the frame arithmetic and frame command, and planted faults under `tests/faults/` |
+| `tests/` | unit tests of the benches' arithmetic, test inputs under `tests/cases/`, and planted faults under `tests/faults/` |
