@@ -19,7 +19,7 @@ from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
 from model_parameters import read_corners, worst_case  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
-HEADER = (CASES / "model_header_ss_0C_1v71.spice").read_text()
+HEADER = (ROOT / "tests" / "fixtures" / "signoff_header_ss_0C_1v71.spice").read_text()
 CORNERS = {corner["name"]: corner for corner in read_corners()}
 
 FREQUENCY = np.logspace(0, 4, 81)
