@@ -34,6 +34,7 @@ module converter_model (
     real    threshold_noise     = 0.0;
     real    fold_charge_current[] = '{0.0};
     real    fold_charge[]         = '{0.0};
+    real    down_edge_charge[]    = '{0.0};
     real    loop_crossover      = 1.0;
     real    isns_noise_current  = 100.0e-12;
 
@@ -229,13 +230,15 @@ module converter_model (
             $fatal(1, "converter_model: a current, capacitance or noise in %s is out of range",
                    path);
 
-        // fold charge against pass current
+        // fold charge and its share at the fall of up, against pass current
         count = take_count("fold_charge_points");
         fold_charge_current = new[count];
         fold_charge         = new[count];
+        down_edge_charge    = new[count];
         for (int k = 0; k < count; k++) begin
             fold_charge_current[k] = take(numbered("fold_charge_current", k + 1));
             fold_charge[k]         = take(numbered("fold_charge", k + 1));
+            down_edge_charge[k]    = take(numbered("down_edge_charge", k + 1));
             if (k > 0 && fold_charge_current[k] <= fold_charge_current[k - 1])
                 $fatal(1, "converter_model: fold_charge_current_%0d is not ascending", k + 1);
         end
@@ -286,20 +289,20 @@ module converter_model (
         return sensor_current + pedestal_current + we_leakage_current;
     endfunction
 
-    // piecewise linear, held beyond the end points
-    function automatic real residual_charge(input real current);
+    // piecewise linear in the fold charge currents, held beyond the end points
+    function automatic real charge_at(input real current, input real charges[]);
         int last;
-        last = fold_charge.size() - 1;
+        last = charges.size() - 1;
         if (current <= fold_charge_current[0])
-            return fold_charge[0];
+            return charges[0];
         if (current >= fold_charge_current[last])
-            return fold_charge[last];
+            return charges[last];
         for (int k = 1; k <= last; k++)
             if (current <= fold_charge_current[k])
-                return fold_charge[k - 1] + (fold_charge[k] - fold_charge[k - 1])
+                return charges[k - 1] + (charges[k] - charges[k - 1])
                        * (current - fold_charge_current[k - 1])
                        / (fold_charge_current[k] - fold_charge_current[k - 1]);
-        return fold_charge[last];
+        return charges[last];
     endfunction
 
     // The sensor's shot noise 2 q Is passes the loop's one-pole low-pass. Above
@@ -358,10 +361,15 @@ module converter_model (
     always @(clk or up or dn or rst or sensor_current) begin
         integrate();
 
-        // A fold with no down-clock keeps up high and switches nothing, so
-        // the residual charge comes only with a fall of up.
+        // The switch charge comes in two parts, one as up falls and dn rises
+        // and the rest of the fold's residual charge as up rises again,
+        // including the end of align. A fold with no down-clock keeps up high
+        // and switches nothing.
         if (up_held && !up)
-            vint += residual_charge(pass_current()) / capacitance;
+            vint += charge_at(pass_current(), down_edge_charge) / capacitance;
+        if (!up_held && up && !rst)
+            vint += (charge_at(pass_current(), fold_charge)
+                     - charge_at(pass_current(), down_edge_charge)) / capacitance;
 
         // New noise samples at each rising edge, held for the clock period.
         // Every conversion restarts its noise from the seed as the align phase

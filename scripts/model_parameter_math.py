@@ -23,13 +23,15 @@ SCALAR_NAMES = ("reference_current", "pedestal_current", "we_leakage_current",
 
 # count name: the numbered names that it counts
 LIST_NAMES = {
-    "fold_charge_points": ("fold_charge_current", "fold_charge"),
+    "fold_charge_points": ("fold_charge_current", "fold_charge",
+                           "down_edge_charge"),
     "isns_noise_poles":   ("isns_noise_pole", "isns_noise_level"),
     "reference_noise_poles": ("reference_noise_pole", "reference_noise_level"),
 }
 
-# Values that must be above zero. The residual charge, the align level and
-# the leakage carry a sign, and noise levels may be zero.
+# Values that must be above zero. The residual charge, the charge of the
+# change from up to down, the align level and the leakage carry a sign, and
+# noise levels may be zero.
 POSITIVE_NAMES = ("reference_current", "pedestal_current", "capacitance",
                   "threshold_noise", "loop_crossover", "isns_noise_current",
                   "fold_charge_current", "isns_noise_pole",
@@ -246,6 +248,56 @@ def window_code_noise(frequency, spectrum, reference_current,
     if not math.isfinite(variance) or variance < 0:
         raise ParameterError("window code noise is not finite")
     return math.sqrt(variance) / (reference_current * 1e-6)
+
+
+# ---------------------------------------------------------------------------
+# Switch edges
+# ---------------------------------------------------------------------------
+
+def read_waveform(text):
+    """Time and value from ngspice wrdata of one vector."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2:
+            raise ParameterError(f"waveform line {number} has {len(fields)} fields")
+        try:
+            rows.append((float(fields[0]), float(fields[1])))
+        except ValueError:
+            raise ParameterError(f"waveform line {number} is not numeric") from None
+    if not rows:
+        raise ParameterError("waveform file is empty")
+    time, value = (np.array(column) for column in zip(*rows))
+    if not (np.isfinite(time).all() and np.isfinite(value).all()):
+        raise ParameterError("waveform holds a value that is not finite")
+    if (np.diff(time) <= 0).any():
+        raise ParameterError("waveform times do not ascend")
+    return time, value
+
+
+def ramp_at(time, value, window, instant):
+    """Straight line fitted to the waveform over window, taken at instant."""
+    start, stop = window
+    if not start < stop:
+        raise ParameterError(f"ramp window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise ParameterError(f"ramp window {start:g} to {stop:g} s is outside "
+                             f"the waveform, {time[0]:g} to {time[-1]:g} s")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise ParameterError(f"ramp window {start:g} to {stop:g} s holds "
+                             f"{int(inside.sum())} points")
+    return float(np.polyfit(time[inside] - instant, value[inside], 1)[1])
+
+
+def edge_step(time, value, edge, before, after):
+    """Step across an edge, the ramp after less the ramp before, both at it."""
+    if not before[1] <= edge <= after[0]:
+        raise ParameterError(f"edge at {edge:g} s is not between its ramps")
+    return (ramp_at(time, value, after, edge)
+            - ramp_at(time, value, before, edge))
 
 
 # ---------------------------------------------------------------------------

@@ -46,6 +46,21 @@ def test_slow_corner_counts_known_answer(full):
     assert conversions[0]["count"] == pytest.approx(8586, abs=1)
 
 
+# The share at the fall of up comes back at the next rise, so a large share
+# of either sign leaves the count alone.
+@pytest.mark.parametrize("share", ["20.0e-15", "-20.0e-15"])
+def test_down_edge_share_keeps_the_fold_charge(full, tmp_path, share):
+    text = SLOW.read_text()
+    for index in (1, 2, 3):
+        start = text.index(f"down_edge_charge_{index} ")
+        end = text.index("\n", start)
+        text = text[:start] + f"down_edge_charge_{index} = {share}" + text[end:]
+    shared = tmp_path / "shared.par"
+    shared.write_text(text)
+    conversions = run(full, f"shared{share}", [(2.5e-9, 1, "off")], shared)
+    assert conversions[0]["count"] == pytest.approx(8586, abs=1)
+
+
 # noise
 def test_seeds_are_fixed_and_differ(full):
     jobs = [(2.5e-9, 1, "all"), (2.5e-9, 2, "all"), (2.5e-9, 1, "all"),
@@ -72,6 +87,8 @@ def test_low_reference_ends_over_range_and_gives_no_time(full, tmp_path):
     (lambda text: text.replace("2.23e-12", "2.23p"), "is not a number"),
     (lambda text: text.replace("2.23e-12", "nan"), "is not a number"),
     (lambda text: text.replace("2.23e-12", "1e999"), "is not finite"),
+    (lambda text: text.replace("down_edge_charge_2", "# down_edge_charge_2"),
+     "down_edge_charge_2 is missing"),
     (lambda text: text.replace("fold_charge_current_3   = 5.1e-9",
                                "fold_charge_current_3   = 1e-9"), "not ascending"),
 ])

@@ -12,10 +12,11 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
-                                  corner_header, decade_poles,
+                                  corner_header, decade_poles, edge_step,
                                   fit_shaped_noise, format_parameters,
-                                  parse_parameters, read_spectrum,
-                                  shaped_noise, window_code_noise)
+                                  parse_parameters, ramp_at, read_spectrum,
+                                  read_waveform, shaped_noise,
+                                  window_code_noise)
 from model_parameters import read_corners, worst_case  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -43,8 +44,10 @@ def sample_parameters():
         "fold_charge_points": 2,
         "fold_charge_current_1": 1e-10,
         "fold_charge_1": -1e-16,
+        "down_edge_charge_1": 1.2e-15,
         "fold_charge_current_2": 5e-9,
         "fold_charge_2": -7e-17,
+        "down_edge_charge_2": 1.3e-15,
         "isns_noise_poles": 1,
         "isns_noise_pole_1": 1.0,
         "isns_noise_level_1": 4e-27,
@@ -146,9 +149,11 @@ def test_parameter_file_round_trip():
     assert parsed["fold_charge_points"] == 2
     assert parsed["leakage_current"] == pytest.approx(-2e-16)
     assert parsed["fold_charge_2"] == pytest.approx(-7e-17)
+    assert parsed["down_edge_charge_2"] == pytest.approx(1.3e-15)
 
 
 @pytest.mark.parametrize("name", ["reference_current", "fold_charge_2",
+                                  "down_edge_charge_1",
                                   "isns_noise_level_1", "corner",
                                   "reference_noise_poles"])
 def test_missing_parameter_fails(name):
@@ -162,7 +167,8 @@ def test_missing_parameter_fails(name):
     ("reference_current", math.nan), ("capacitance", math.inf),
     ("threshold_noise", "0.1mV"), ("corner", "ss 0C"),
     ("fold_charge_points", 1.5), ("reference_current", -5e-9),
-    ("isns_noise_level_1", -1e-28), ("fold_charge_current_2", 5e-11)])
+    ("isns_noise_level_1", -1e-28), ("fold_charge_current_2", 5e-11),
+    ("down_edge_charge_1", "1.2fC")])
 def test_bad_value_fails(name, value):
     parameters = sample_parameters()
     parameters[name] = value
@@ -183,6 +189,68 @@ def test_garbled_file_fails(line):
     text = format_parameters(sample_parameters()) + line + "\n"
     with pytest.raises(ParameterError):
         parse_parameters(text)
+
+
+# ---------------------------------------------------------------------------
+# Switch edges
+# ---------------------------------------------------------------------------
+
+# Up ramp of 2.5 uV/us to an edge at 400 us, a step of +0.6 mV, a settling
+# glitch of 5 mV for 0.5 us, then a down ramp of -2.5 mV/ms.
+def edge_waveform():
+    time = np.arange(380e-6, 410e-6, 0.1e-6)
+    value = np.where(time < 400e-6, 0.01 + 2.5 * (time - 400e-6),
+                     0.0106 - 2.5 * (time - 400e-6))
+    value = np.where((time >= 400e-6) & (time < 400.5e-6), value + 5e-3, value)
+    return time, value
+
+
+def test_edge_step_known_answer():
+    time, value = edge_waveform()
+    step = edge_step(time, value, 400e-6, (385e-6, 399.5e-6), (401e-6, 405e-6))
+    assert step == pytest.approx(0.6e-3, abs=1e-9)
+
+
+def test_ramp_at_extrapolates_to_the_edge():
+    time, value = edge_waveform()
+    assert ramp_at(time, value, (401e-6, 405e-6), 400e-6) == pytest.approx(0.0106)
+    assert ramp_at(time, value, (385e-6, 399.5e-6), 400e-6) == pytest.approx(0.01)
+
+
+@pytest.mark.parametrize("edge, before, after", [
+    (400e-6, (385e-6, 399.5e-6), (370e-6, 375e-6)),
+    (400e-6, (385e-6, 399.5e-6), (401e-6, 420e-6)),
+    (400e-6, (385e-6, 399.5e-6), (401e-6, 401.15e-6)),
+    (400e-6, (385e-6, 399.5e-6), (405e-6, 401e-6)),
+    (402e-6, (385e-6, 399.5e-6), (401e-6, 405e-6))])
+def test_edge_step_refuses_bad_windows(edge, before, after):
+    time, value = edge_waveform()
+    with pytest.raises(ParameterError):
+        edge_step(time, value, edge, before, after)
+
+
+def test_read_waveform():
+    time, value = read_waveform(" 1.0e-06  3.0e-01\n 1.1e-06  2.9e-01\n")
+    assert list(time) == [1.0e-6, 1.1e-6]
+    assert list(value) == [0.3, 0.29]
+
+
+@pytest.mark.parametrize("text", ["", "1e-6 0.3 0.2\n", "1e-6 x\n",
+                                  "1e-6 0.3\n1e-6 0.2\n", "1e-6 nan\n"])
+def test_read_waveform_refuses_garbled_file(text):
+    with pytest.raises(ParameterError):
+        read_waveform(text)
+
+
+def test_deck_edges_known_answer(tmp_path):
+    from model_parameters import DOWN_EDGE, RELEASE_EDGE, down_edge_step, release_level
+    time = np.arange(0, 670e-6, 0.1e-6)
+    value = 0.3 - 2.5 * (time - RELEASE_EDGE)
+    value = np.where(time < DOWN_EDGE, value, value + 0.58e-3)
+    path = tmp_path / "edges"
+    path.write_text("".join(f" {t:.12e}  {v:.12e}\n" for t, v in zip(time, value)))
+    assert release_level(path) == pytest.approx(0.3, abs=1e-9)
+    assert down_edge_step(path) == pytest.approx(0.58e-3, abs=1e-9)
 
 
 # ---------------------------------------------------------------------------
