@@ -58,15 +58,16 @@ gave transistor counts of 2, 28 and 104 (residues -0.84, -1.88 and
 -1.89 mV) and codes of 26 and 102, against the model's 25 and 101, so
 agreement_lsb = 1 (5 min 49 s for the whole testbench).
 
-The remaining difference is in the zero frame, and it comes from the timing
-of the switch charge. The transistor waveform has a step of +0.58 mV
-(+1.2 fC) at every change from up to down and -0.63 mV (-1.3 fC) at every
-change from down to up, including the end of align. Their sum, -0.05 mV
-(-0.11 fC) a fold, is the residual charge that the model adds at each fall
-of up. On transistors the first down decision of fold 1 sees +0.055 mV,
-because the +0.58 mV step has already arrived, and takes a second
-down-clock. The model sees -0.40 mV there and takes one. The zero frame's
-count therefore turns on a decision 0.06 mV (0.02 LSB) from the threshold.
+The remaining difference is in the zero frame. The transistor waveform has
+a step of +0.58 mV (+1.2 fC) at every change from up to down and -0.63 mV
+(-1.3 fC) at every change from down to up, including the end of align. Their
+sum, -0.05 mV (-0.11 fC) a fold, is the residual charge that the model adds
+at each fall of up. On transistors the first down decision of fold 1 sees
++0.055 mV and takes a second down-clock. The model sees -0.40 mV there and
+takes one. The zero frame's count therefore turns on a decision 0.06 mV
+(0.02 LSB) from the threshold. The split of the switch charge between the
+two changes and the align level with dn on were both tried against this
+gap, as described below.
 
 Switch charge of each transition
 --------------------------------
