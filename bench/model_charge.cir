@@ -167,6 +167,11 @@ foreach point 2 1 0
     echo "align_voltage = $&align"
     echo "capacitance = $&ramp"
   end
+
+  * The script takes the step at the fall of up from this waveform, by
+  * extrapolating the ramps on both sides to the edge.
+  let comparator_input = v(vint) - v(vth)
+  wrdata edges_$point comparator_input
   if $cint < 1.6p or $cint > 2.5p
     echo "model charge error: integrating capacitance read as $cint F"
     quit 1

@@ -16,11 +16,11 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from frame_math import FrameError, check_log, read_figures  # noqa: E402
 from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
-                                  corner_header, decade_poles,
+                                  corner_header, decade_poles, edge_step,
                                   fit_shaped_noise, format_parameters,
                                   highest, lowest, parse_parameters,
-                                  read_spectrum, shaped_noise,
-                                  window_code_noise)
+                                  read_spectrum, read_waveform,
+                                  shaped_noise, window_code_noise)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "sokfoldslope.limits.toml"
@@ -49,6 +49,13 @@ FITS = {
 # The fit must give the spectrum's code noise through the fold windows,
 # 1 Hz to 10 kHz, within this fraction.
 FIT_AGREEMENT = 0.05
+
+# Fall of up in the charge deck, at the middle of the 5 ns control edge. The
+# ramps are fitted from 1 us after the edge, so that the integrator has
+# settled.
+DOWN_EDGE = 400.0025e-6
+DOWN_EDGE_BEFORE = (390.0e-6, 399.5e-6)
+DOWN_EDGE_AFTER = (401.0e-6, 405.5e-6)
 
 # ---------------------------------------------------------------------------
 # Decks and their printed figures
@@ -169,6 +176,12 @@ def fit_spectrum(path, name, window, period):
             "error": error, "codes": codes}
 
 
+def down_edge_step(path):
+    """Step of vint - vth as up falls and dn rises, from a deck's waveform."""
+    time, value = read_waveform(path.read_text())
+    return edge_step(time, value, DOWN_EDGE, DOWN_EDGE_BEFORE, DOWN_EDGE_AFTER)
+
+
 def measure_corner(folder, header, netlist):
     """Run every parameter deck at the header's corner; return figures."""
     jobs = {name: (folder / name, header, name)
@@ -182,7 +195,9 @@ def corner_parameters(folder, figures, corner_name):
     leakage = figures["leakage"]
     spectra = figures["spectra"]
 
-    points = sorted((charge[f"fold_pass_{k}"], charge[f"fold_charge_{k}"])
+    capacitance = charge["capacitance"]
+    points = sorted((charge[f"fold_pass_{k}"], charge[f"fold_charge_{k}"],
+                     capacitance * down_edge_step(folder / "charge" / f"edges_{k}"))
                     for k in range(FOLD_POINTS))
     # up and down windows of a fold at 2.5 nA
     period = 388e-6
@@ -200,15 +215,16 @@ def corner_parameters(folder, figures, corner_name):
         "reference_current": dc["reference_current"],
         "pedestal_current": dc["pedestal_current"],
         "we_leakage_current": dc["pass_current"] - dc["pedestal_current"],
-        "capacitance": charge["capacitance"],
+        "capacitance": capacitance,
         "align_voltage": charge["align_voltage"],
         "leakage_current": sum(leakage.values()) / len(leakage),
         "threshold_noise": figures["threshold"]["threshold_noise"],
         "fold_charge_points": FOLD_POINTS,
     }
-    for index, (current, charge_value) in enumerate(points, 1):
+    for index, (current, charge_value, edge_value) in enumerate(points, 1):
         parameters[f"fold_charge_current_{index}"] = current
         parameters[f"fold_charge_{index}"] = charge_value
+        parameters[f"down_edge_charge_{index}"] = edge_value
     parameters["loop_crossover"] = spectra["loop_crossover"]
     parameters["isns_noise_current"] = spectra["isns_noise_current"]
     for prefix, fit in fits.items():
@@ -218,7 +234,8 @@ def corner_parameters(folder, figures, corner_name):
             parameters[f"{prefix}_pole_{index}"] = pole
             parameters[f"{prefix}_level_{index}"] = level
 
-    charges = [value for _, value in points]
+    charges = [value for _, value, _ in points]
+    edges = [value for _, _, value in points]
     summary = {
         "iref_na": dc["reference_current"] * 1e9,
         "ipass0_pa": dc["pass_current"] * 1e12,
@@ -228,7 +245,9 @@ def corner_parameters(folder, figures, corner_name):
         "threshold_mv": figures["threshold"]["threshold_noise"] * 1e3,
         "residual_fc": max(abs(value) for value in charges) * 1e15,
         "spread_fc": (max(charges) - min(charges)) * 1e15,
-        "capacitance_pf": charge["capacitance"] * 1e12,
+        "down_edge_fc": sum(edges) / len(edges) * 1e15,
+        "down_edge_spread_fc": (max(edges) - min(edges)) * 1e15,
+        "capacitance_pf": capacitance * 1e12,
         "align_mv": charge["align_voltage"] * 1e3,
         "leakage_fa": parameters["leakage_current"] * 1e15,
         "loop_crossover_hz": spectra["loop_crossover"],
@@ -247,7 +266,9 @@ SOURCES = (
     "we_leakage_current from the dc run (zero sensor current, pedestal read",
     "across 1 ohm), capacitance, align_voltage and the fold charge from the",
     "charge run (extracted core, potentiostat and reference, Ccell 100 nF;",
-    "align_voltage is vint minus vth after reset is released, before align),",
+    "align_voltage is vint minus vth after reset is released, before align,",
+    "and down_edge_charge the step of vint minus vth as up falls and dn",
+    "rises, from the ramps on either side extrapolated to the edge),",
     "leakage_current from the leakage run (mean of three vint levels),",
     "threshold_noise from the threshold run (.noise estimate, 30 Hz to 1 MHz),",
     "and the noise spectra and loop_crossover from the spectra run at 2.5 nA.",
