@@ -16,7 +16,8 @@ vsupply vdd 0 {vdd}
 * Fold timing, 1 us clocks
 * ---------------------------------------------------------------------------
 
-* Reset to 5 us, hold to 10 us, then up at 5 nA to 110 us.
+* Reset to 5 us, dn from the release of reset to 10 us, as in the sequencer,
+* then up at 5 nA to 110 us.
 * The controls are Norton sources behind their 100 ohm, because a voltage
 * source's branch at abstol 1e-16 stopped the 1 uF runs with "timestep too
 * small" at the switch edges.
@@ -26,7 +27,7 @@ vsupply vdd 0 {vdd}
 
 irst     0 rst_s pwl(0 {gate} 5u {gate} 5.005u 0)
 iup      0 up_s  pwl(0 0 10u 0 10.005u {gate} 110u {gate} 110.005u 0)
-idn      0 dn_s  0
+idn      0 dn_s  pwl(0 0 5u 0 5.005u {gate} 10u {gate} 10.005u 0)
 rrst     rst_s 0 100
 rup      up_s  0 100
 rdn      dn_s  0 100
@@ -108,9 +109,10 @@ if ramp < 1.6p or ramp > 2.5p
   quit 1
 end
 
-* Reset is released at 5 us and up starts at 10 us, so vint at 9 us holds
-* the reset level with the reset charge.
-let align = v(vint)[90] - v(vth)[90]
-echo "align_voltage = $&align"
 echo "capacitance = $&ramp"
+
+* The script takes the align level at the release of reset from this
+* waveform, by extrapolating the down ramp back to the edge.
+let comparator_input = v(vint) - v(vth)
+wrdata edges comparator_input
 .endc

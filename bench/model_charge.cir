@@ -16,8 +16,9 @@ vsupply vdd 0 {vdd}
 * Fold timing, 1 us clocks
 * ---------------------------------------------------------------------------
 
-* Reset to 5 us, align 10 to 140 us, up 144 to 400 us, then down for as many
-* clocks as (Is + Iped) x 256 / Iref needs: 6, 134 and 262.
+* Reset to 5 us, align 5 to 140 us with dn rising as reset is released, as
+* in the sequencer, up 144 to 400 us, then down for as many clocks as
+* (Is + Iped) x 256 / Iref needs: 6, 134 and 262.
 * The controls are Norton sources behind their 100 ohm, because a voltage
 * source's branch at abstol 1e-16 stopped the 1 uF runs with "timestep too
 * small" at the switch edges.
@@ -27,7 +28,7 @@ vsupply vdd 0 {vdd}
 
 irst     0 rst_s pwl(0 {gate} 5u {gate} 5.005u 0)
 iup      0 up_s  pwl(0 0 144u 0 144.005u {gate} 400u {gate} 400.005u 0)
-idn      0 dn_s  pwl(0 0 10u 0 10.005u {gate} 140u {gate} 140.005u 0 400u 0 400.005u {gate} 406u {gate} 406.005u 0)
+idn      0 dn_s  pwl(0 0 5u 0 5.005u {gate} 140u {gate} 140.005u 0 400u 0 400.005u {gate} 406u {gate} 406.005u 0)
 rrst     rst_s 0 100
 rup      up_s  0 100
 rdn      dn_s  0 100
@@ -118,7 +119,7 @@ foreach point 2 1 0
   set fallen = "$&fallen"
   alterparam sensor = $sensor
   reset
-  alter @idn[pwl] = [ 0 0 10u 0 10.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate $fall $gate $fallen 0 ]
+  alter @idn[pwl] = [ 0 0 5u 0 5.005u $gate 140u $gate 140.005u 0 400u 0 400.005u $gate $fall $gate $fallen 0 ]
 
   op
   let iref = i(vamref)
@@ -160,16 +161,12 @@ foreach point 2 1 0
   let ramp = $ipass * window / rise
   if $point = 2
     set cint = "$&ramp"
-
-    * Reset is released at 5 us and align starts at 10 us, so vint at 9 us
-    * holds the reset level with the reset charge.
-    let align = v(vint)[90] - v(vth)[90]
-    echo "align_voltage = $&align"
     echo "capacitance = $&ramp"
   end
 
-  * The script takes the step at the fall of up from this waveform, by
-  * extrapolating the ramps on both sides to the edge.
+  * The script takes the align level at the release of reset and the step
+  * at the fall of up from this waveform, each by extrapolating the ramps
+  * on both sides to the edge.
   let comparator_input = v(vint) - v(vth)
   wrdata edges_$point comparator_input
   if $cint < 1.6p or $cint > 2.5p

@@ -19,7 +19,7 @@ from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
                                   corner_header, decade_poles, edge_step,
                                   fit_shaped_noise, format_parameters,
                                   highest, lowest, parse_parameters,
-                                  read_spectrum, read_waveform,
+                                  ramp_at, read_spectrum, read_waveform,
                                   shaped_noise, window_code_noise)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -50,9 +50,11 @@ FITS = {
 # 1 Hz to 10 kHz, within this fraction.
 FIT_AGREEMENT = 0.05
 
-# Fall of up in the charge deck, at the middle of the 5 ns control edge. The
-# ramps are fitted from 1 us after the edge, so that the integrator has
-# settled.
+# Switch edges of the charge and align decks, at the middle of the 5 ns
+# control edges. dn rises as reset is released. The ramps are fitted from
+# 1 us after an edge, so that the integrator has settled.
+RELEASE_EDGE = 5.0025e-6
+RELEASE_RAMP = (6.0e-6, 9.5e-6)
 DOWN_EDGE = 400.0025e-6
 DOWN_EDGE_BEFORE = (390.0e-6, 399.5e-6)
 DOWN_EDGE_AFTER = (401.0e-6, 405.5e-6)
@@ -65,7 +67,7 @@ DECKS = {
     "dc":        ("model_dc.cir", ("reference_current", "pass_current",
                                    "pedestal_current", "sensor_leakage",
                                    "vcm", "vth")),
-    "charge":    ("model_charge.cir", ("align_voltage", "capacitance")
+    "charge":    ("model_charge.cir", ("capacitance",)
                   + tuple(f"fold_pass_{k}" for k in range(FOLD_POINTS))
                   + tuple(f"fold_charge_{k}" for k in range(FOLD_POINTS))),
     "leakage":   ("model_leakage.cir",
@@ -74,7 +76,7 @@ DECKS = {
     "spectra":   ("model_spectra.cir", ("isns_noise_current", "loop_crossover",
                                         "isns_noise_points",
                                         "reference_noise_points")),
-    "align":     ("model_align.cir", ("align_voltage", "capacitance")),
+    "align":     ("model_align.cir", ("capacitance",)),
 }
 
 
@@ -176,6 +178,12 @@ def fit_spectrum(path, name, window, period):
             "error": error, "codes": codes}
 
 
+def release_level(path):
+    """vint - vth at the release of reset, dn on, from a deck's waveform."""
+    time, value = read_waveform(path.read_text())
+    return ramp_at(time, value, RELEASE_RAMP, RELEASE_EDGE)
+
+
 def down_edge_step(path):
     """Step of vint - vth as up falls and dn rises, from a deck's waveform."""
     time, value = read_waveform(path.read_text())
@@ -195,7 +203,9 @@ def corner_parameters(folder, figures, corner_name):
     leakage = figures["leakage"]
     spectra = figures["spectra"]
 
+    # The 5 nA run gives the align level, like the capacitance.
     capacitance = charge["capacitance"]
+    align_voltage = release_level(folder / "charge" / f"edges_{FOLD_POINTS - 1}")
     points = sorted((charge[f"fold_pass_{k}"], charge[f"fold_charge_{k}"],
                      capacitance * down_edge_step(folder / "charge" / f"edges_{k}"))
                     for k in range(FOLD_POINTS))
@@ -216,7 +226,7 @@ def corner_parameters(folder, figures, corner_name):
         "pedestal_current": dc["pedestal_current"],
         "we_leakage_current": dc["pass_current"] - dc["pedestal_current"],
         "capacitance": capacitance,
-        "align_voltage": charge["align_voltage"],
+        "align_voltage": align_voltage,
         "leakage_current": sum(leakage.values()) / len(leakage),
         "threshold_noise": figures["threshold"]["threshold_noise"],
         "fold_charge_points": FOLD_POINTS,
@@ -248,7 +258,7 @@ def corner_parameters(folder, figures, corner_name):
         "down_edge_fc": sum(edges) / len(edges) * 1e15,
         "down_edge_spread_fc": (max(edges) - min(edges)) * 1e15,
         "capacitance_pf": capacitance * 1e12,
-        "align_mv": charge["align_voltage"] * 1e3,
+        "align_mv": align_voltage * 1e3,
         "leakage_fa": parameters["leakage_current"] * 1e15,
         "loop_crossover_hz": spectra["loop_crossover"],
     }
@@ -266,9 +276,9 @@ SOURCES = (
     "we_leakage_current from the dc run (zero sensor current, pedestal read",
     "across 1 ohm), capacitance, align_voltage and the fold charge from the",
     "charge run (extracted core, potentiostat and reference, Ccell 100 nF;",
-    "align_voltage is vint minus vth after reset is released, before align,",
-    "and down_edge_charge the step of vint minus vth as up falls and dn",
-    "rises, from the ramps on either side extrapolated to the edge),",
+    "align_voltage is vint minus vth as reset is released and dn rises, and",
+    "down_edge_charge the step of vint minus vth as up falls and dn rises,",
+    "both from the ramps on either side extrapolated to the edge),",
     "leakage_current from the leakage run (mean of three vint levels),",
     "threshold_noise from the threshold run (.noise estimate, 30 Hz to 1 MHz),",
     "and the noise spectra and loop_crossover from the spectra run at 2.5 nA.",
@@ -342,12 +352,12 @@ def _worst_runs(folder, header_text, netlist, corners):
     for corner in corners:
         name = corner["name"]
         align = figures[f"{name}_align"]
+        level = release_level(folder / name / "align" / "edges")
         iref = figures[f"{name}_dc"]["reference_current"]
         aligns.append({"where": f"{name}, nominal",
                        "capacitance": align["capacitance"],
-                       "align_voltage": align["align_voltage"],
-                       "clocks": align_clocks(align["capacitance"],
-                                              align["align_voltage"], iref)})
+                       "align_voltage": level,
+                       "clocks": align_clocks(align["capacitance"], level, iref)})
     return currents, aligns
 
 

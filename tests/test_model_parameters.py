@@ -242,13 +242,14 @@ def test_read_waveform_refuses_garbled_file(text):
         read_waveform(text)
 
 
-def test_deck_edge_known_answer(tmp_path):
-    from model_parameters import DOWN_EDGE, down_edge_step
+def test_deck_edges_known_answer(tmp_path):
+    from model_parameters import DOWN_EDGE, RELEASE_EDGE, down_edge_step, release_level
     time = np.arange(0, 670e-6, 0.1e-6)
-    value = 0.3 - 2.5 * time
+    value = 0.3 - 2.5 * (time - RELEASE_EDGE)
     value = np.where(time < DOWN_EDGE, value, value + 0.58e-3)
     path = tmp_path / "edges"
     path.write_text("".join(f" {t:.12e}  {v:.12e}\n" for t, v in zip(time, value)))
+    assert release_level(path) == pytest.approx(0.3, abs=1e-9)
     assert down_edge_step(path) == pytest.approx(0.58e-3, abs=1e-9)
 
 
