@@ -449,9 +449,11 @@ Icarus. Each clock interval adds the charge
 
     dQ = (up (Is + Iped + Iwe + i_isns) - dn (Iref + i_ref) + Ileak) dt
 
-to the integrating capacitance, the residual charge per fold is added at each
-fall of up, rst holds vint at its reset level, and the comparator samples vint
-plus its threshold noise at each falling edge of clk. Current noise comes from
+to the integrating capacitance. The switch charge of the change from up to
+down is added as up falls and the rest of the residual charge per fold as up
+rises, both against current. rst holds vint at its reset level, and the
+comparator samples vint plus its threshold noise at each falling edge of
+clk. Current noise comes from
 seeded sequences, a white sample a clock plus first-order autoregressive
 sections whose levels are fitted to the .noise spectra of the blocks. The
 sensor's shot noise 2q Is enters only through a one-pole low-pass at the
@@ -482,10 +484,14 @@ the parameters at ss_0C_1v71 and the run that gives each.
      - charge run on the extracted core, Ccell 100 nF
    * - vint after reset minus vth
      - 0.302 V
-     - same run, before the align phase
+     - same run, down ramp after the release of reset extrapolated back to it
    * - Residual charge per fold
      - -0.098, -0.091, -0.072 fC
      - same run at pass currents of 0.11, 2.61 and 5.11 nA
+   * - Charge of the change from up to down
+     - +1.23, +1.80, +2.39 fC
+     - same run and currents, step of vint across the edge from the ramps on
+       both sides
    * - Leakage into sum
      - 0.17 aA
      - leakage run on the extracted core at three vint levels
@@ -517,11 +523,11 @@ signoff/sokfoldslope.toml model --corner ss_0C_1v71`` (4 to 5 minutes) or
      - Unit
    * - INL, end-point fit, 41 points from 0 to 5 nA, noise off (model)
      - 2
-     - 0.625
+     - 0.875
      - LSB
    * - Code noise at 2.5 nA, 64 conversions (model)
      - 1.2 (0.9 stretch)
-     - 0.864
+     - 0.845
      - LSB rms
    * - Conversion time at 5 nA, worst case (model)
      - 34
@@ -552,7 +558,7 @@ The floor that shot noise and quantisation set can be computed by hand at
 ss_0C_1v71. The pass current of 2.605 nA over the up-time of 16.384 ms gives
 sqrt(q I T) = 2.62 fC, which is 0.526 LSB of 4.972 fC. A shot-limited reference
 over the down-time of 8.58 ms gives the same 0.526 LSB, and quantisation gives
-0.289 LSB. Together they make 0.80 LSB rms, so the model's 0.864 LSB sits 8 %
+0.289 LSB. Together they make 0.80 LSB rms, so the model's 0.845 LSB sits 6 %
 above that floor. The bench also runs each source alone, with the 64 inputs
 spread over one LSB, so that each figure holds that source and the
 quantisation. Taking the quantisation out by hand gives the table below.
@@ -565,17 +571,17 @@ quantisation. Taking the quantisation out by hand gives the table below.
      - Printed
      - Without quantisation
    * - Reference current, white and flicker
-     - 0.635
-     - 0.565
+     - 0.663
+     - 0.596
    * - isns (pass device channel noise and OTA_P)
-     - 0.589
-     - 0.512
+     - 0.616
+     - 0.543
    * - Threshold noise
-     - 0.304
-     - 0.089
+     - 0.294
+     - 0.045
    * - Sensor shot noise through the loop's low-pass
      - 0.303
-     - 0.083
+     - 0.086
    * - Quantisation (no noise)
      - 0.291
      -
@@ -623,11 +629,11 @@ The model's short frame (2 folds of 64 clocks, noise off) on parameters from
 block runs at tt_27C_1v80 gave counts of 3, 28 and 104 at 0, 1 and 4 nA. The
 whole circuit on transistors, run in the same bench with gmin at 1e-15 like
 the block runs, gave 2, 28 and 104. The codes are 25 and 101 against 26 and
-102, so the agreement is 1 LSB. The transistor waveform shows that the switch
-charge arrives as +1.2 fC at each change from up to down and -1.3 fC at each
-change back, while the model adds their net of -0.11 fC at each fall of up.
-The transistor zero frame takes one more down-clock on a decision 0.06 mV
-from the threshold, which the model, with one charge a fold, does not follow.
+102, so the agreement is 1 LSB. The two differ in the zero frame only. There
+the transistors' first down decision of fold 1 sees vint 0.055 mV above vth
+and the model's sees it 0.003 mV below, so the model takes one down-clock
+fewer. The count plus the final residue of the 1 and 4 nA frames agrees
+within 0.04 LSB.
 
 7 Logic
 =======
@@ -943,9 +949,9 @@ The circuit has the following limitations.
   the extracted core, so an offset above about 4 mV at ff_70C_1v89 would
   reach the limit. Ten samples reached 62 fA.
 * The whole-circuit frame was not run at the crossings of section 8.
-* The model adds one residual charge a fold, so a short frame whose decision
-  lies within about 0.1 mV of the threshold can differ from the transistors
-  by one count (section 6).
+* A short frame whose decision lies within about 0.1 mV of the threshold can
+  differ by one count between the model and the transistors, which is the
+  1 LSB of the agreement row (section 6).
 * The model's code noise draws every conversion from its own seed, which
   overstates the flicker noise of the reference in one record of 64
   conversions.

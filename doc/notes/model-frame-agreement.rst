@@ -112,11 +112,11 @@ align and in fold 2.
 Comparator decisions count only while dn is on, and the charge carried up to
 any of them is the same with the split as with the net charge at each fall of
 up. The split therefore changes no count of the model, and the same command
-gave exactly the figures of main: model counts 3, 28 and 104 (residues
+gave exactly the figures without the split: model counts 3, 28 and 104 (residues
 -3.14, -2.34 and -2.36 mV), transistor counts 2, 28 and 104 (residues
 -0.84, -1.88 and -1.89 mV), codes 25 and 101 against 26 and 102, so
 agreement_lsb = 1. ``signoff sim signoff/sokfoldslope.toml model --corner
-ss_0C_1v71`` also gave the figures of main with the split (inl_lsb = 0.625,
+ss_0C_1v71`` also gave the figures without the split (inl_lsb = 0.625,
 code_noise_lsb = 0.8637, conversion_ms = 33.624), and its charge run gave
 +1.218, +1.799 and +2.387 fC as up falls at 105.4 pA, 2.605 nA and
 5.105 nA.
@@ -124,10 +124,10 @@ code_noise_lsb = 0.8637, conversion_ms = 33.624), and its charge run gave
 Align level with dn on
 ----------------------
 
-An earlier run of the same command took the align level with dn on as
-well. dn rose with the release of reset in the charge and align runs, and
-align_voltage was the down ramp from 6 to 9.5 us extrapolated back to the
-release at 5 us. It was 317.967 mV, against 317.576 mV 4 us after the
+The charge and align runs now raise dn with the release of reset, as the
+sequencer does, and align_voltage is the down ramp from 6 to 9.5 us
+extrapolated back to the release at 5 us. At tt_27C_1v80 it was 317.967 mV,
+against 317.576 mV 4 us after the
 release with dn off, and the rerun transistor zero frame gives 317.948 mV
 in the same way. The table gives the frames of that run.
 
@@ -156,10 +156,10 @@ in the same way. The table gives the frames of that run.
      - -1.89 mV
 
 The count plus the residue of the 1 and 4 nA frames then agreed within
-0.04 LSB (0.19 LSB with the align level of main), and agreement_lsb stayed
+0.04 LSB (0.19 LSB with the align level taken with dn off), and agreement_lsb stayed
 1. The first down decision of fold 1 in the zero frame saw -0.003 mV on the
 model and +0.055 mV on transistors, so the model still took one down-clock
-fewer there. The gap of 0.46 mV at that decision with main's parameters
+fewer there. The gap of 0.46 mV at that decision with the align level taken with dn off
 therefore came from the align level and not from the timing of the switch
 charge. What is left of it is 0.03 mV at the last align decision and
 0.014 mV from the up ramp (0.0521 against 0.0523 mV/us over 64 clocks),
@@ -168,9 +168,7 @@ which is below what the block runs resolve.
 ``signoff sim signoff/sokfoldslope.toml model --corner ss_0C_1v71`` with the
 align level taken this way gave inl_lsb = 0.875 against 0.625 before,
 code_noise_lsb = 0.8446 against 0.8637 and conversion_ms = 33.624 as
-before. The INL of the 41 noise-off conversions moves in steps (of 1/8 LSB
-here) when the align level moves, and here it moved up. Because the frame
-codes did not change and a model row got worse, align_voltage is again
-vint - vth 4 us after the release of reset with dn off. The align level with dn on is
-the physical one, and it will be worth taking again if a later change moves
-the zero frame's decision.
+before. The INL of the 41 noise-off conversions is the saw-tooth of integer
+codes against the end-point line, and it moves in steps of 1/8 LSB when the
+align level moves. The align level with dn on is the one the sequencer
+makes, so the model keeps it, with the figures above.

@@ -54,8 +54,8 @@ sokfoldslope datasheet, section 5, has all corners.
 | Potentiostat phase margin, worst corner | 103.5 deg | 45 deg | schematic, `signoff sim ... potentiostat_ac --corner ss_0C_1v71` |
 | Potentiostat excess isns noise in the count at 2.5 nA (.noise estimate) | 0.298 LSB rms | 0.40 LSB (own share) | schematic, potentiostat_ac at tt_27C_1v80 |
 | WE error over 0.1 to 5 nA, worst corner | 30.6 mV | 50 mV (own row) | schematic, `signoff sim ... potentiostat_dc --corner ff_70C_1v89` |
-| INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.625 LSB | 2 LSB | model, `signoff sim ... model --corner ss_0C_1v71` |
-| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.864 LSB rms | 1.2 LSB (0.9 stretch) | model, same run |
+| INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.875 LSB | 2 LSB | model, `signoff sim ... model --corner ss_0C_1v71` |
+| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.845 LSB rms | 1.2 LSB (0.9 stretch) | model, same run |
 | Conversion time at 5 nA, worst Iref, pedestal and align over corners and mismatch | 33.62 ms | 34 ms | model, same run |
 | Short frame codes, model against transistors | 1 LSB | 1 LSB | model and extracted core, `signoff sim ... model_frame --corner tt_27C_1v80` |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, `make logic` |
