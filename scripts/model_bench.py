@@ -211,7 +211,7 @@ def main():
     parameters = model_parameters.write_parameters(folder / "parameters", header,
                                                    netlist, corner)
     worst = model_parameters.worst_conversion_parameters(folder / "worst_parameters",
-                                                         header, netlist, corner)
+                                                         header, netlist, parameters)
     print_figures(model_figures(folder / "model", parameters, worst))
 
 

@@ -383,24 +383,27 @@ def worst_case(parameters, currents, aligns):
     return worst, found
 
 
-def worst_conversion_parameters(folder, header, netlist, corner_name):
+def worst_conversion_parameters(folder, header, netlist, corner_path):
     """Parameter file of the conversion-time case; returns its path.
 
-    The corner's own file is written first. Then reference_current is the
-    lowest Iref, pedestal_current and we_leakage_current are those of the
-    largest pass current at zero sensor current, over the three corners and
-    a mismatch run at each, and capacitance and align_voltage are the pair
-    with the longest align phase over the corners.
+    It starts from the corner's own file, as write_parameters wrote it. Then
+    reference_current is the lowest Iref, pedestal_current and
+    we_leakage_current are those of the largest pass current at zero sensor
+    current, over the three corners and a mismatch run at each, and
+    capacitance and align_voltage are the pair with the longest align phase
+    over the corners.
     """
-    path, _, found = _worst(pathlib.Path(folder), header, netlist, corner_name)
+    path, found = _worst(pathlib.Path(folder), header, netlist,
+                         pathlib.Path(corner_path))
     for name, (where, value) in found.items():
         print(f"worst {name}: {value:.6g} at {where}")
     return path
 
 
-def _worst(folder, header, netlist, corner_name):
-    corner_path, summary = _write_corner(folder, header, netlist, corner_name)
+def _worst(folder, header, netlist, corner_path):
     parameters = parse_parameters(corner_path.read_text())
+    corner_name = parameters["corner"]
+    folder.mkdir(parents=True, exist_ok=True)
     header_text = pathlib.Path(header).read_text()
     currents, aligns = _worst_runs(folder / "worst", header_text, netlist,
                                    read_corners())
@@ -425,7 +428,7 @@ def _worst(folder, header, netlist, corner_name):
     path = folder / f"{corner_name}_worst_conversion.parameters"
     path.write_text(format_parameters(worst, comments))
     parse_parameters(path.read_text())
-    return path, summary, found
+    return path, found
 
 
 # ---------------------------------------------------------------------------
@@ -438,7 +441,8 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner_name = os.environ["SIGNOFF_CORNER"]
 
-    path, summary, found = _worst(folder, header, netlist, corner_name)
+    corner_path, summary = _write_corner(folder, header, netlist, corner_name)
+    path, found = _worst(folder, header, netlist, corner_path)
     print(f"parameters in {path.parent}")
     for name, (where, value) in found.items():
         print(f"worst {name}: {value:.6g} at {where}")
