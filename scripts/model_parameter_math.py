@@ -211,22 +211,28 @@ def decade_poles(low, high):
     return [10.0 ** exponent for exponent in range(int(first), int(last) + 1)]
 
 
-def read_spectrum(text):
-    """Frequency and power density from ngspice wrdata of a noise density."""
+def read_columns(text, what):
+    """The two columns of ngspice wrdata of one vector, as arrays."""
     rows = []
     for number, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         if len(fields) != 2:
-            raise ParameterError(f"spectrum line {number} has {len(fields)} fields")
+            raise ParameterError(f"{what} line {number} has {len(fields)} fields")
         try:
             rows.append((float(fields[0]), float(fields[1])))
         except ValueError:
-            raise ParameterError(f"spectrum line {number} is not numeric") from None
+            raise ParameterError(f"{what} line {number} is not numeric") from None
     if not rows:
-        raise ParameterError("spectrum file is empty")
-    frequency, density = (np.array(column) for column in zip(*rows))
+        raise ParameterError(f"{what} file is empty")
+    first, second = (np.array(column) for column in zip(*rows))
+    return first, second
+
+
+def read_spectrum(text):
+    """Frequency and power density from ngspice wrdata of a noise density."""
+    frequency, density = read_columns(text, "spectrum")
     return frequency, density ** 2
 
 
@@ -256,20 +262,7 @@ def window_code_noise(frequency, spectrum, reference_current,
 
 def read_waveform(text):
     """Time and value from ngspice wrdata of one vector."""
-    rows = []
-    for number, line in enumerate(text.splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != 2:
-            raise ParameterError(f"waveform line {number} has {len(fields)} fields")
-        try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except ValueError:
-            raise ParameterError(f"waveform line {number} is not numeric") from None
-    if not rows:
-        raise ParameterError("waveform file is empty")
-    time, value = (np.array(column) for column in zip(*rows))
+    time, value = read_columns(text, "waveform")
     if not (np.isfinite(time).all() and np.isfinite(value).all()):
         raise ParameterError("waveform holds a value that is not finite")
     if (np.diff(time) <= 0).any():
