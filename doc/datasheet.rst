@@ -615,7 +615,7 @@ table gives.
      - 123.1 pA
      - ff_70C_1v89, mismatch seed 7
    * - Longest align phase, C (vint after reset - vth) / Iref
-     - 143.0 clocks
+     - 143.2 clocks
      - ss_0C_1v71, nominal devices (capacitor high)
 
 That conversion takes 33,624 clocks and counts 17,086. The reference could
