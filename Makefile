@@ -42,10 +42,18 @@ MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-layout: $(BUILD)/layout/core.gds
+LAYOUTS := core
 
-$(BUILD)/layout/core.gds: layout/core.tcl
-	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+# Magic's log goes to build/layout/NAME.log and is shown only on failure.
+# A run that stops early leaves no GDS, so the GDS is removed first and
+# checked after.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
+	@mkdir -p $(@D) && rm -f $@
+	@echo "Drawing $* in Magic (log in $(@D)/$*.log)"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
+	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
 
 # Picture for the datasheet; the PNG is committed, the GDS is not.
 layout-picture: $(BUILD)/layout/core.gds

@@ -47,7 +47,6 @@ xidn     dn_s  0 0 vdd vdd dn_b  sky130_fd_sc_hd__inv_1
 * ---------------------------------------------------------------------------
 
 ibias    ib     0      1u
-rbias    ib     0      100meg
 xref     ib iref_ref we_ref vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
 
 * sensor model and Vpol through 1 kohm, as a Norton source for the same reason

@@ -12,7 +12,6 @@ comparator_tran: decisions, delay and kickback of the comparator
 vdd        vdd     0       {vdd}
 vsense     vdd     vdd_cmp 0
 ibias      vdd     ibias   1u
-rbias      vdd     ibias   100meg
 
 vclk       clk_src 0       pulse({vdd} 0 0.5u 5n 5n 495n 1u)
 rclk       clk_src clk     100

@@ -21,7 +21,6 @@ vpolsrc  vpol_source 0 0.6
 rpol     vpol_source vpol 1k
 
 ibiassrc ibias 0 1u
-rbias    ibias 0 100meg
 
 * 1 MHz with 5 ns edges through 100 ohm; rising edges at 1, 2, 3 us ...
 vclock   clk_source 0 pulse(0 {vdd} 1u 5n 5n 495n 1u)
@@ -75,7 +74,6 @@ rcount15 count15 0 1meg
 
 .save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(comp) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
-.save @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id]
 
 .control
 * No separate op: a d_cosim instance does not survive a second analysis, so
@@ -150,10 +148,6 @@ meas tran residue find v(xdut.vint) at=$&t_residue
 meas tran threshold find v(xdut.vth) at=$&t_residue
 let residue_mv = 1000 * (residue - threshold)
 echo "residue_mv = $&residue_mv"
-
-meas tran iref_avg avg @m.xdut.xreference.xmcr.msky130_fd_pr__pfet_01v8[id] from=$&t_align to=$&t_done
-let iref_na = 1e9 * abs(iref_avg)
-echo "iref_na = $&iref_na"
 
 meas tran supply_avg avg i(vsupply) from=$&t_align to=$&t_done
 let supply_ua = -1e6 * supply_avg

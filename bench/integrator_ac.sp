@@ -17,7 +17,6 @@ rcm      cm   vcm 50k
 vdump    dmp  0 {0.47*vdd}
 rdump    dmp  dump 50k
 ibias    vdd  ib 1u
-rbias    vdd  ib 100meg
 iref     vdd  iref 5n
 rref     vdd  iref 100g
 cref     iref 0 50f
@@ -61,7 +60,6 @@ xcore    isns iref dump vcm out bot up up_b dn dn_b rst rst_b ib vdd 0 core
 cload    out 0 2p
 vth      th 0 {0.29*vdd}
 ibcmp    vdd ibcmp 1u
-rbcmp    vdd ibcmp 100meg
 xcmp     out th vdd cmp ibcmp vdd 0 comparator
 
 .control

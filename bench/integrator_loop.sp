@@ -18,7 +18,6 @@ rcm_a    cm_a    vcm_a  50k
 vdump_a  dmp_a   0 {0.47*vdd}
 rdump_a  dmp_a   dump_a 50k
 ibias_a  vdd     ib_a   1u
-rbias_a  vdd     ib_a   100meg
 
 * sensor and reference sources
 isns_a   isns_a  0      5n
@@ -51,7 +50,6 @@ iinj_a   0       out_a  dc 0 ac 0
 xcore_a  isns_a iref_a dump_a vcm_a out_a bot_a up_a up_b_a dn_a dn_b_a rst_a rst_b_a ib_a vdd 0 core
 vth_a    th_a    0 {0.29*vdd}
 ibcmp_a  vdd     ibc_a  1u
-rbcmp_a  vdd     ibc_a  100meg
 vclk_a   clk_a   0 {vdd}
 xcmp_a   bot_a th_a clk_a cmp_a ibc_a vdd 0 comparator
 
@@ -64,7 +62,6 @@ rcm_b    cm_b    vcm_b  50k
 vdump_b  dmp_b   0 {0.47*vdd}
 rdump_b  dmp_b   dump_b 50k
 ibias_b  vdd     ib_b   1u
-rbias_b  vdd     ib_b   100meg
 
 isns_b   isns_b  0      5n
 rsns_b   isns_b  0      100g
@@ -91,7 +88,6 @@ iinj_b   0       out_b  dc 0 ac 0
 xcore_b  isns_b iref_b dump_b vcm_b out_b bot_b up_b up_b_b dn_b dn_b_b rst_b rst_b_b ib_b vdd 0 core
 vth_b    th_b    0 {0.29*vdd}
 ibcmp_b  vdd     ibc_b  1u
-rbcmp_b  vdd     ibc_b  100meg
 vclk_b   clk_b   0 {vdd}
 xcmp_b   bot_b th_b clk_b cmp_b ibc_b vdd 0 comparator
 

@@ -9,7 +9,6 @@
 
 vsupply  vdd     0       {vdd}
 ibiassrc ibias   0       1u
-rbias    ibias   0       100meg
 
 * Vpol source
 vpolsrc  vpol_s  0       0.6

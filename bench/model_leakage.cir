@@ -47,7 +47,6 @@ xiscale  scale_i 0 0 vdd vdd scale_b sky130_fd_sc_hd__inv_1
 
 .subckt holdpath pass iref dump vcm ib_int vdd
 ibias    ibias  0      1u
-rbias    ibias  0      100meg
 xref     ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
 
 * comparator bias load

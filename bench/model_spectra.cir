@@ -8,7 +8,6 @@
 
 vsupply  vdd     0       dc {vdd} ac 0
 ibiassrc ibias   0       1u
-rbias    ibias   0       100meg
 
 * Vpol source
 vpolsrc  vpol_s  0       dc 0.6 ac 0

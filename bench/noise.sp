@@ -16,7 +16,6 @@ vsupply  vdd     0      {vdd}
 * ---------------------------------------------------------------------------
 
 ibias    ibias   0      1u
-rbias    ibias   0      100meg
 xref     ibias iref we vcm dump vth ib_pot ib_int ib_cmp vdd 0 reference
 
 * The potentiostat holds WE at Vpol for the pedestal sink. Its pass current

@@ -8,7 +8,6 @@ potentiostat loop and noise bench
 * supply and bias
 vdd     vdd     0       dc {vdd} ac 0
 ibias   ibias   0       1u
-ribias  ibias   0       100meg
 
 * Vpol source, AC drive at the source
 vvpol   vpol_s  0       dc 0.6 ac 1

@@ -13,7 +13,6 @@ potentiostat dc bench
 * supply and bias
 vdd     vdd     0       {vdd}
 ibias   ibias   0       1u
-ribias  ibias   0       100meg
 
 * Vpol source
 vvpol   vpol_s  0       0.6

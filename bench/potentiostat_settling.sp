@@ -12,7 +12,6 @@ potentiostat settling bench
 * starts discharged.
 vdd     vdd     0       pwl(0 {vstart} 1m {vstart} 1.01m {vdd})
 ibias   ibias   0       1u
-ribias  ibias   0       100meg
 
 * Vpol source
 vvpol   vpol_s  0       0.6

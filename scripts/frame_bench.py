@@ -42,20 +42,42 @@ PRINTED = (("count_zero", "{}"), ("count_signal", "{}"), ("ideal_lsb", "{:.4f}")
 WAVES = ("v(xdut.vint) v(xdut.vth) v(clk) v(up) v(dn) v(rst) v(comp)")
 
 
+# Iref is read from a 0 V source spliced between the reference and the core
+# in a copy of the top, because a drawn reference has no device names to probe.
+REFERENCE_INSTANCE = "xreference ibias iref "
+REFERENCE_PROBE = """
+meas tran iref_avg avg i(v.xdut.vprobe_iref) from=$&t_align to=$&t_done
+let iref_na = 1e9 * abs(iref_avg)
+echo "iref_na = $&iref_na"
+"""
+
+
+def probed_top(root):
+    top = (root / "analog" / "sokfoldslope.sp").read_text()
+    if top.count(REFERENCE_INSTANCE) != 1:
+        raise FrameError("sokfoldslope.sp must instantiate the reference exactly once "
+                         f"as '{REFERENCE_INSTANCE}...'")
+    return top.replace(REFERENCE_INSTANCE,
+                       "vprobe_iref iref_probe iref 0\nxreference ibias iref_probe ")
+
+
 def build_deck(root, header, netlist, sensor_current, waves=None):
     body = (root / "bench" / "frame_circuit.cir").read_text()
     body = body.replace("$ROOT", str(root))
+    if body.count(".endc") != 1:
+        raise FrameError("frame_circuit.cir must hold exactly one .endc")
+    ending = REFERENCE_PROBE
     if waves:
-        if body.count(".endc") != 1:
-            raise FrameError("frame_circuit.cir must hold exactly one .endc")
-        body = body.replace(".endc", f"linearize\nwrdata {waves} {WAVES}\n.endc")
+        ending += f"linearize\nwrdata {waves} {WAVES}\n"
+    body = body.replace(".endc", ending + ".endc")
     return "\n".join([
         f"* sokfoldslope short frame at {sensor_current:g} A",
         f".include {header}",
         f".include {netlist}",
         f".param sensor_current={sensor_current!r}",
-        f".include {root / 'analog' / 'sokfoldslope.sp'}",
+        probed_top(root),
         body,
+        ".save i(v.xdut.vprobe_iref)",
         ".end",
         "",
     ])

@@ -11,7 +11,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from frame_bench import run_frames  # noqa: E402
+from frame_bench import build_deck, probed_top, run_frames  # noqa: E402
 from frame_math import FrameError  # noqa: E402
 
 # Stands in for ngspice: reads the sensor current from the deck and prints
@@ -106,3 +106,19 @@ def test_progress_lines_name_frame_and_count(tmp_path, monkeypatch):
     assert len(lines) == 2
     assert lines[0].endswith("zero frame at tt_27C_1v80: ended after 3.7 min, count 3")
     assert lines[1].endswith("count 105")
+
+
+# the reference probe
+def test_reference_probe_splices_the_top(tmp_path):
+    deck = build_deck(ROOT, "header.spice", "netlist.spice", 1e-9)
+    assert "vprobe_iref iref_probe iref 0" in deck
+    assert "xreference ibias iref_probe " in deck
+    assert "i(v.xdut.vprobe_iref)" in deck
+
+
+def test_reference_probe_needs_the_reference(tmp_path):
+    (tmp_path / "analog").mkdir()
+    (tmp_path / "analog" / "sokfoldslope.sp").write_text(
+        ".subckt sokfoldslope vdd vss\n.ends\n")
+    with pytest.raises(FrameError, match="reference exactly once"):
+        probed_top(tmp_path)
