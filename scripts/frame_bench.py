@@ -13,6 +13,7 @@ The two processes run at the same time.
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -108,6 +109,15 @@ def start_frame(root, folder, header, netlist, sensor_current):
                                 stdout=log, stderr=subprocess.STDOUT)
 
 
+def check_sequencer_images(root):
+    """d_cosim runs on with no ports when its image is missing, so stop first."""
+    body = (root / "bench" / "frame_circuit.cir").read_text()
+    for image in re.findall(r'sim_args=\["([^"]+)"\]', body):
+        path = pathlib.Path(image.replace("$ROOT", str(root)))
+        if not path.is_file():
+            raise FrameError(f"no sequencer image {path}: run make rtl first")
+
+
 def run_frames(root, folder, header, netlist, currents):
     """Run one frame a current at the same time and return their figures.
 
@@ -148,6 +158,7 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     sensor_current = float(os.environ["SIGNOFF_ISENS"])
 
+    check_sequencer_images(root)
     runs = run_frames(root, folder, header, netlist,
                       {"zero": 0.0, "signal": sensor_current})
     figures = combine_runs(runs["zero"], runs["signal"], sensor_current)

@@ -11,7 +11,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from frame_bench import build_deck, probed_top, run_frames  # noqa: E402
+from frame_bench import (build_deck, check_sequencer_images, probed_top,  # noqa: E402
+                         run_frames)
 from frame_math import FrameError  # noqa: E402
 
 # Stands in for ngspice: reads the sensor current from the deck and prints
@@ -122,3 +123,16 @@ def test_reference_probe_needs_the_reference(tmp_path):
         ".subckt sokfoldslope vdd vss\n.ends\n")
     with pytest.raises(FrameError, match="reference exactly once"):
         probed_top(tmp_path)
+
+
+def test_missing_sequencer_image_stops_the_bench(tmp_path):
+    (tmp_path / "bench").mkdir()
+    (tmp_path / "bench" / "frame_circuit.cir").write_text(
+        'a1 [a] [b] sequencer\n.model sequencer d_cosim simulation="ivlng" '
+        'sim_args=["$ROOT/build/rtl/fold_sequencer_short.vvp"]\n')
+    with pytest.raises(FrameError, match="make rtl"):
+        check_sequencer_images(tmp_path)
+    image = tmp_path / "build" / "rtl" / "fold_sequencer_short.vvp"
+    image.parent.mkdir(parents=True)
+    image.write_text("")
+    check_sequencer_images(tmp_path)
