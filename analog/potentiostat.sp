@@ -9,44 +9,50 @@ xmb    ibias ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 ad=11.6 as=
 xmt    tail  ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=4 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 4 uA, four copies of the diode
 
 * OTA_P input pair
-xm1a   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 16000 um2 a side: flicker, lvt: tail headroom
-xm1b   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1c   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1d   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1e   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1f   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1g   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1h   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1i   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1j   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1k   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1l   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1m   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1n   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1o   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm1p   x     vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2a   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches xm1a to xm1p
-xm2b   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2c   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2d   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2e   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2f   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2g   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2h   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2i   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2j   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2k   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2l   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2m   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2n   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2o   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
-xm2p   out   we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1a   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 16000 um2 a side: flicker, lvt: tail headroom
+xm1b   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1c   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1d   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1e   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1f   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1g   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1h   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1i   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1j   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1k   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1l   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1m   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1n   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1o   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm1p   x1    vpol  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2a   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ matches xm1a to xm1p
+xm2b   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2c   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2d   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2e   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2f   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2g   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2h   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2i   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2j   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2k   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2l   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2m   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2n   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2o   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+xm2p   o1    we    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=20 ad=14.5 as=14.5 pd=100.58 ps=100.58
+
+* OTA_P cascodes
+* x follows vdd and out does not. Without the cascodes the pair's drain
+* conductance turned each mV of vdd into about 5 uV of offset.
+xm5a   x     vq    x1    vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ gate on vq: 0.4 V across the pair
+xm5b   out   vq    o1    vss  sky130_fd_pr__nfet_01v8_lvt  w=50 l=4 ad=14.5 as=14.5 pd=100.58 ps=100.58   $ matches xm5a
 
 * OTA_P mirror load
-xm3a   x     x     x3    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series: low gm, small share of flicker
-xm3b   x3    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm3a   x     x     x3    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ four times xm3b: self-cascode
+xm3b   x3    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58      $ low gm, small share of flicker
 xm4a   out   x     x4    vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xm3a and xm3b
-xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * gain setting and compensation
 * The resistor returns out to vr, the gate level that the pass device needs
@@ -57,16 +63,32 @@ xrg2   rg1   vr    vss        sky130_fd_pr__res_high_po  w=0.35 l=36            
 xcc    out   vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: OTA_P pole
 
 * pass gate level
-* Fifty copies of the pass stack from vpol carry 90 to 150 nA from a poly
-* resistor, near 2 nA each, so vq sits where the pass gate must be at 2 nA. A
-* unity-gain buffer drives vr from vq, below 15 kohm against the 74 kohm
-* resistor. The replica's current returns through vpol.
-xrl1    vdd   rl1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 6 x 1 Mohm: about 120 nA
-xrl2    rl1   rl2   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
-xrl3    rl2   rl3   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
-xrl4    rl3   rl4   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
-xrl5    rl4   rl5   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
-xrl6    rl5   vq    vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+* Fifty copies of the pass stack from vpol carry 90 to 115 nA, near 2 nA each,
+* so vq sits where the pass gate must be at 2 nA. A unity-gain buffer drives vr
+* from vq, below 15 kohm against the 74 kohm resistor. The replica's current
+* returns through vpol.
+
+* replica feed
+* The replica is fed from ibias through a cascoded NMOS sink and a cascoded
+* PMOS mirror, because vq must move less than 1 uV per mV of vdd. Every noise
+* of the feed current reaches vq as nVt dI/I, so the sink and the mirror are
+* degenerated by poly resistors. The 1 Mohm between pb and pc sets the PMOS
+* cascode gates, as in the reference.
+xmbr    nb    ibias ns    vss  sky130_fd_pr__nfet_01v8_lvt  w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ lvt, low density: 0.2 V of Vgs(ibias) left on xrn
+xrn1    ns    nm    vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 2 x 1 Mohm: about 100 nA
+xrn2    nm    vss   vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xmbrc   pc    ibias nb    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58   $ W/L 25 times xmbr's on the same gate: cascode
+xrpc    pb    pc    vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 1 Mohm
+xrpd1   vdd   rp1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ 2 x 1 Mohm: 0.2 V degeneration
+xrpd2   rp1   sd    vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xmpd    dd    pb    sd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ 160 um2: flicker
+xmpdc   pb    pc    dd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ wide: leaves xmpd 0.19 V at ss
+xrpq1   vdd   rq1   vss        sky130_fd_pr__res_high_po  w=0.35 l=975                                   $ matches xrpd1 and xrpd2
+xrpq2   rq1   sq    vss        sky130_fd_pr__res_high_po  w=0.35 l=975
+xmpq    dq    pb    sq    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ matches xmpd
+xmpqc   vq    pc    dq    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matches xmpdc
+
+* replica
 xmr0    vq    vq    rn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=20 m=50 ad=5.8 as=2.9 pd=40.58 ps=20.29  $ self-cascode: holds the stack's drain low
 xmr1    rn1   vq    rn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
 xmr2    rn2   vq    rn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
@@ -87,22 +109,29 @@ xmr16   rn16  vq    vpol  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.5
 xcq    vq    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF
 
 * vr buffer
-xmqa   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ 8000 um2 a side: vr flicker reaches the pass gate
-xmqb   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqc   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqd   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqe   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqf   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqg   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqh   xq    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmva   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ matches xmqa to xmqh
-xmvb   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvc   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvd   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmve   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvf   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvg   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvh   vr    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+* xq follows vdd and vr does not, so the pair has cascodes as in OTA_P. Their
+* gates are on vq, which leaves the pair only 0.1 V, so each cascode sits in an
+* isolated p-well tied to its source to avoid the body effect. The cascodes of
+* OTA_P and of the buffer take vq rather than vr, because vr is the buffer's
+* own output and held at zero it would keep the buffer off at power-up.
+xmqa   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ 8000 um2 a side: vr flicker reaches the pass gate
+xmqb   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqc   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqd   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqe   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqf   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqg   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmqh   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmva   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ matches xmqa to xmqh
+xmvb   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvc   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvd   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmve   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvf   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvg   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmvh   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
+xmcq   xq    vq    q1    q1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ W/L 25 times the pair's
+xmcv   vr    vq    v1    v1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ matches xmcq
 xmbt   tq    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 uA
 xmw1   xq    xq    xq3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series, as in OTA_P
 xmw2   xq3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -159,5 +188,7 @@ cw_c     c      vss              10f  $ wire estimate
 cw_gc    gc     vss              10f  $ wire estimate
 cw_ya    ya     vss              10f  $ wire estimate
 cw_ta    ta     vss              10f  $ wire estimate
+cw_pb    pb     vss              10f  $ wire estimate
+cw_pc    pc     vss              10f  $ wire estimate
 
 .ends potentiostat
