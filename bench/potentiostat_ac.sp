@@ -232,6 +232,43 @@ let s2k6 = abs(i(visns))*1e12/1000
 echo "vdd_sens_2k6_pa_mv = $&s2k6"
 destroy all
 
+* White vdd noise that adds 1 LSB rms to the count, weighted by the up
+* windows as the isns noise above
+op
+let iref = -i(viref)
+set iref = "$&iref"
+if $iref < 1n
+  quit 1
+end
+destroy all
+let window = 256u
+let period = 388u
+ac lin 201 1 201
+let x = pi*frequency*window
+let y = pi*frequency*period
+let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
+let span = frequency[length(frequency) - 1] - frequency[0]
+let u0 = mean(abs(i(visns))^2*weight)*span
+let u1 = length(frequency)
+set u0 = "$&u0"
+set u1 = "$&u1"
+destroy all
+ac lin 1961 201 10k
+let x = pi*frequency*window
+let y = pi*frequency*period
+let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
+let span = frequency[length(frequency) - 1] - frequency[0]
+let u2 = mean(abs(i(visns))^2*weight)*span
+let u3 = length(frequency)
+set u2 = "$&u2"
+set u3 = "$&u3"
+destroy all
+if $u1 < 201 or $u3 < 1961
+  quit 1
+end
+let vdd_1lsb = $iref*1u/sqrt($u0 + $u2)*1e6
+echo "vdd_noise_1lsb_uv = $&vdd_1lsb"
+
 * poly resistor must make thermal noise in .noise
 op
 let rpoly = v(rtest)/1n

@@ -153,24 +153,24 @@ schematic, and are the time for the pass current to come within 1 LSB
      - ff_70C_1v89
    * - 5 nA to zero
      - 100 nF
-     - 35.1 s
-     - 30.7 s
-     - 42.0 s
+     - 34.4 s
+     - 30.0 s
+     - 41.1 s
    * - 5 nA to zero
      - 1 uF
-     - 351 s
-     - 306 s
-     - 420 s
+     - 344 s
+     - 300 s
+     - 411 s
    * - power-up
      - 100 nF
-     - 35.9 s
-     - 38.9 s
-     - 42.6 s
+     - 35.2 s
+     - 34.8 s
+     - 41.7 s
    * - power-up
      - 1 uF
-     - 358 s
-     - 340 s
-     - 427 s
+     - 354 s
+     - 332 s
+     - 417 s
 
 The host must therefore wait 120 s per 100 nF of Ccell. Own rows of the
 sign-off configuration hold the simulation to 120 s at 100 nF and 1200 s at
@@ -357,51 +357,45 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - fA
    * - Potentiostat phase margin, worst case (potentiostat_ac)
      - 45
-     - 106.1
+     - 104.4
      - 103.5
-     - 108.6
+     - 106.7
      - deg
    * - Largest abs(WE - Vpol), 0.1 to 5 nA (potentiostat_dc)
      - 50 own
-     - 21.7
-     - 15.6
-     - 30.6
+     - 19.9
+     - 16.5
+     - 25.6
      - mV
    * - Vpol error at 2.5 nA, mean ± 3 sigma of 20 samples (potentiostat_dc)
      - reported
-     - -1.29 to -0.54
-     - -4.51 to -3.73
-     - +2.68 to +3.44
+     - -2.57 to -1.99
+     - -3.19 to -2.55
+     - -1.63 to -1.08
      - mV
    * - Pass current gds/Id near Vds 0.2 V (potentiostat_dc)
      - 0.002 own
-     - 0.00021
-     - 0.00028
+     - 0.00018
+     - 0.00029
      - 0.00014
      - /V
    * - Pedestal current (potentiostat_dc)
      - 50 own, minimum
-     - 103.1
-     - 99.3
-     - 114.6
+     - 102.6
+     - 98.9
+     - 113.9
      - pA
-   * - vdd to isns at 10 Hz and 2.6 kHz, 2.5 nA (potentiostat_ac)
-     - reported
-     - 5.2, 3.4
-     - 6.1, 3.7
-     - 4.5, 3.0
-     - pA/mV
    * - isns noise in the count at 2.5 nA (potentiostat_ac)
      - reported
-     - 0.507
-     - 0.519
-     - 0.503
+     - 0.529
+     - 0.545
+     - 0.516
      - LSB rms
    * - Potentiostat excess over the pass stack's channel noise (potentiostat_ac)
      - 0.40 own
-     - 0.298
-     - 0.333
-     - 0.268
+     - 0.334
+     - 0.373
+     - 0.292
      - LSB rms
 
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
@@ -438,6 +432,71 @@ potentiostat's excess takes away, at each frequency, the pass stack's own
 channel noise from ngspice's per-device contributions, never more than
 2q(Is + Iped), because that channel noise stands in for the sensor's shot
 noise above the loop crossover.
+
+5.1 Supply rejection
+--------------------
+
+The pass gate of the potentiostat takes its bias from vss and ibias only. The
+replica that sets its level is fed by a cascoded copy of ibias, and cascodes
+hold the drains of the input pairs of OTA_P and of the vr buffer against vdd.
+A step on vdd therefore reaches the pass current only through small residual
+conductances, and the charge that it drives into Ccell during a conversion
+stays below 1 LSB.
+
+The supply_step bench steps vdd by 1 mV with a 1 us edge at 2.5 nA, with
+Ccell 100 nF and Vpol through 1 kohm, and integrates the change of isns over
+the following 34 ms. The charge is weighted by the up-time share of a
+conversion (64 x 256 us in 34 ms) and divided by Iref x 1 us, with Iref taken
+from the same run. The peak is the largest change of isns from 50 us after
+the step. The vdd-to-isns responses are AC figures at the operating point of
+potentiostat_ac, and the noise figure weights that response by the up windows
+in the same way as the isns noise in the count. The table gives the figures
+of ``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the
+schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 10
+
+   * - Figure (bench)
+     - Limit
+     - tt_27C_1v80
+     - ss_0C_1v71
+     - ff_70C_1v89
+     - Unit
+   * - Count error of a 1 mV vdd step, 2.5 nA, Ccell 100 nF (supply_step)
+     - 1 own
+     - 0.37
+     - 0.56
+     - 0.27
+     - LSB
+   * - Peak isns change after the step (supply_step)
+     - reported
+     - 0.16
+     - 0.23
+     - 0.12
+     - pA
+   * - vdd to isns at 10 Hz and 2.6 kHz, 2.5 nA (potentiostat_ac)
+     - reported
+     - 0.12, 0.26
+     - 0.18, 0.42
+     - 0.09, 0.19
+     - pA/mV
+   * - White vdd noise from 1 Hz to 10 kHz that adds 1 LSB rms (potentiostat_ac)
+     - reported
+     - 305
+     - 185
+     - 418
+     - uV/rtHz
+
+On the previous circuit, which fed the replica from vdd through 6 Mohm,
+supply_step gave 16.2, 19.1 and 13.7 LSB, and vdd reached isns with 5.2, 6.1
+and 4.5 pA/mV at 10 Hz. The count error grows in proportion to the step. A
+copy of the bench with a 5 mV step gave 2.78 LSB at ss_0C_1v71, and one with
+a 1 mV step down gave the same error as the step up. The host must therefore
+keep any single vdd step during a conversion below 1.7 mV. Supply noise adds
+to the count noise in root sum of squares, so white vdd noise of 18 uV/rtHz
+adds 0.1 LSB rms at the worst corner.
 
 6 Full conversions on the model
 ===============================
@@ -767,30 +826,35 @@ extracted core, the others on schematics. Every row held at every crossing.
      - ff_70C_1v89_high
      - Limit
    * - abs(WE - Vpol), mV (potentiostat_dc)
-     - 27.1
-     - 21.5
-     - 23.1
+     - 25.6
+     - 22.3
+     - 19.0
      - 50
    * - Pass gds/Id, /V (potentiostat_dc)
-     - 0.00104
-     - 0.00039
-     - 0.00013
+     - 0.00102
+     - 0.00040
+     - 0.00005
      - 0.002
    * - Pedestal, pA (potentiostat_dc)
-     - 114.5
-     - 99.4
-     - 114.6
+     - 113.9
+     - 99.0
+     - 113.9
      - 50 min
    * - Potentiostat phase margin, deg (potentiostat_ac)
-     - 108.3
+     - 106.7
      - 106.9
      - 103.4
      - 45
    * - Potentiostat excess noise, LSB (potentiostat_ac)
-     - 0.264
-     - 0.286
-     - 0.307
+     - 0.292
+     - 0.314
+     - 0.351
      - 0.40
+   * - Count error of a 1 mV vdd step, LSB (supply_step)
+     - 0.35
+     - 0.52
+     - 0.30
+     - 1
    * - vr buffer and cascode crossings (potentiostat_loops)
      - 1, 1
      - 1, 1
@@ -909,12 +973,24 @@ between sum and dump. vcm sits at 0.47 vdd to give the pass path 0.2 V.
 
 OTA_P has a DC gain near 3.5, set by a poly resistor from its output to vr,
 the gate level that the pass stack needs at about 2 nA. vr is made by fifty
-diode-connected replicas of the pass stack, fed from vdd through 6 Mohm and
-buffered by a unity-gain amplifier of 12 to 14 kohm output impedance. The
-balanced output then follows the pass device over process, temperature and
-supply, and the tail's noise cancels in OTA_P's mirror. Its input noise
-reaches isns with little gain at the fold frequency. An on-chip 20 pF
-capacitor on WE bounds the WE pole when only the pad is connected.
+diode-connected replicas of the pass stack and buffered by a unity-gain
+amplifier of 12 to 14 kohm output impedance. The balanced output then follows
+the pass device over process and temperature, and the tail's noise cancels in
+OTA_P's mirror. Its input noise reaches isns with little gain at the fold
+frequency. An on-chip 20 pF capacitor on WE bounds the WE pole when only the
+pad is connected.
+
+Nothing in the pass gate's bias is referred to vdd, because above the loop
+crossover nothing suppresses a move of the pass gate, and Ccell turns it into
+charge. The replica takes 90 to 115 nA from ibias through an NMOS sink and a
+PMOS mirror, both cascoded and degenerated by poly resistors, because each
+relative noise of that current reaches vq as nVt times itself. The input
+pairs of OTA_P and of the buffer have NMOS cascodes with their gates on vq,
+so that their drains stay put while the mirror diodes follow vdd. The
+buffer's cascodes sit in isolated p-wells tied to their sources, which leaves
+the pair 0.1 V at ss_0C_1v71. In OTA_P's mirror load four devices in
+parallel sit over one, a self-cascode that holds the load's output
+conductance low. The supply rejection that results is given in section 5.1.
 
 The 5 nA reference is a 200:1 cascoded PMOS mirror of long series devices in
 strong inversion, which quarters the mirror noise power against weak
