@@ -130,10 +130,10 @@ xmve   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=2
 xmvf   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmvg   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmvh   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmcq   xq    vq    q1    q1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ W/L 25 times the pair's
+xmcq   xq    vq    q1    q1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ W/L 2.5 times a side of the pair
 xmcv   vr    vq    v1    v1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ matches xmcq
 xmbt   tq    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 uA
-xmw1   xq    xq    xq3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series, as in OTA_P
+xmw1   xq    xq    xq3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ two in series: low gm
 xmw2   xq3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmw3   vr    xq    xv3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xmw1 and xmw2
 xmw4   xv3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
