@@ -282,3 +282,18 @@ stands and the test or run that covers it.
      - minor
      - The comments were corrected.
      - none needed
+   * - R22
+     - Every bench had an ideal supply. A 1 mV step on vdd during a
+       conversion (2.5 nA, Ccell 100 nF) moved the count by 16.2 LSB at
+       tt_27C_1v80, because the replica that sets the pass gate level was
+       fed from vdd through 6 Mohm and the diode nodes of OTA_P and the vr
+       buffer followed vdd while their outputs did not. Ccell turns the
+       resulting pass gate movement into charge above the loop crossover.
+     - serious
+     - The replica is fed by a cascoded, degenerated copy of ibias. Both
+       input pairs have NMOS cascodes gated from vq, and OTA_P's mirror load
+       is a 4:1 self-cascode. On the schematic the step gives 0.37, 0.56 and
+       0.27 LSB at tt, ss and ff, and vdd-to-isns falls from 5.2 to
+       0.12 pA/mV at 10 Hz at tt. The planted fault with the replica fed
+       from vdd again gives 13.1 to 16.8 LSB.
+     - supply_step, planted fault replica_fed_from_vdd
