@@ -35,14 +35,14 @@ $(BUILD)/rtl/fold_sequencer_full.vvp: $(RTL)
 	$(IVERILOG) -g2012 -Wall -s fold_sequencer_cosim -o $@ $(RTL)
 
 # ---------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ---------------------------------------------------------------------------
 
 MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-LAYOUTS := core
+LAYOUTS := core reference
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
@@ -55,9 +55,11 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
 	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
 
-# Picture for the datasheet; the PNG is committed, the GDS is not.
-layout-picture: $(BUILD)/layout/core.gds
-	$(KLAYOUT_PYTHON) layout/core_png.py $< doc/core_layout.png
+# Pictures for the datasheet; the PNGs are committed, the GDS is not.
+layout-picture: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+	for name in $(LAYOUTS); do \
+	    $(KLAYOUT_PYTHON) layout/layout_png.py $(BUILD)/layout/$$name.gds doc/$${name}_layout.png || exit 1; \
+	done
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

@@ -136,11 +136,17 @@ def source_noise(executable, folder, parameters, reference_current, noise):
     return model_math.rms_deviation(errors)
 
 
-# 5 nA on the worst-case parameters, noise off
+# 5 nA and zero on the worst-case parameters, noise off. The lowest Iref
+# gives both the longest conversion and the largest code.
 def conversion_time(executable, folder, worst):
-    conversion = run_jobs(executable, folder / "worst", worst,
-                          [(WORST_CURRENT, 1, "off")], FOLDS)[0]
+    conversion, zero = run_jobs(executable, folder / "worst", worst,
+                                [(WORST_CURRENT, 1, "off"), (0.0, 1, "off")], FOLDS)
     figures = {"count_5na_worst": conversion["count"]}
+    try:
+        figures["code_5na_max"] = model_math.code(conversion["count"], zero["count"])
+    except OverRange:
+        print("A conversion on the worst-case parameters ended over range "
+              "(count 65535), so no code at 5 nA is given.")
     try:
         figures["conversion_ms"] = model_math.conversion_ms(conversion["count"],
                                                             conversion["clocks"])
@@ -186,6 +192,7 @@ PRINTED = (("inl_lsb", "{:.4f}"), ("code_noise_lsb", "{:.4f}"),
            ("conversion_ms", "{:.4f}"), ("zero_count", "{}"),
            ("mean_count_2p5na", "{:.4f}"), ("mean_code_2p5na", "{:.4f}"),
            ("ideal_code_2p5na", "{:.4f}"), ("count_5na_worst", "{}"),
+           ("code_5na_max", "{}"),
            ("reference_margin_pct", "{:.3f}"), ("iref_na", "{:.5f}"),
            ("code_noise_isns_lsb", "{:.4f}"), ("code_noise_reference_lsb", "{:.4f}"),
            ("code_noise_shot_lsb", "{:.4f}"), ("code_noise_threshold_lsb", "{:.4f}"),

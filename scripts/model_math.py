@@ -133,6 +133,15 @@ def conversion_ms(count, clocks, clock_period=CLOCK_PERIOD):
     return clocks * clock_period * 1e3
 
 
+def code(count, zero_count):
+    """Code N - N0 of a conversion; over-range on either side has none."""
+    if COUNT_OVER_RANGE in (count, zero_count):
+        raise OverRange("a conversion ended over range with count 65535")
+    if zero_count > count:
+        raise ModelError(f"zero-current count {zero_count} exceeds the count {count}")
+    return count - zero_count
+
+
 def reference_margin_pct(clocks, up_clocks, limit=OVER_RANGE_CLOCKS):
     """How far Iref may fall, in %, before this conversion reaches the limit.
 

@@ -386,6 +386,42 @@ def align_clocks(capacitance, align_voltage, reference_current, clock=1e-6):
     return capacitance * align_voltage / (reference_current * clock)
 
 
+def low_reference(records, ibias_low, sigmas=3.0, minimum_samples=30):
+    """Lowest Iref over corners, at its mean - sigmas x sigma, times ibias_low.
+
+    records are dicts with 'corner' and 'reference_current', one for each
+    mismatch sample. Each corner needs minimum_samples of them. Returns
+    {'where', 'corner', 'mean', 'sigma', 'samples', 'reference_current'} of
+    the corner with the lowest result; sigma is the sample deviation (n - 1).
+    """
+    if not 0.0 < ibias_low <= 1.0:
+        raise ParameterError(f"ibias factor {ibias_low} is not in (0, 1]")
+    corners = {}
+    for record in records:
+        value = _finite("reference_current", record["reference_current"])
+        if value <= 0:
+            raise ParameterError(f"reference_current {value} at {record['corner']} "
+                                 "is not positive")
+        corners.setdefault(record["corner"], []).append(value)
+    if not corners:
+        raise ParameterError("no mismatch samples to take Iref's spread from")
+    results = []
+    for corner, values in corners.items():
+        if len(values) < minimum_samples:
+            raise ParameterError(f"{corner} has {len(values)} mismatch samples of Iref, "
+                                 f"fewer than {minimum_samples}")
+        mean = float(np.mean(values))
+        sigma = float(np.std(values, ddof=1))
+        low = (mean - sigmas * sigma) * ibias_low
+        results.append({
+            "where": (f"{corner}, mean {mean * 1e9:.4f} nA - {sigmas:g} sigma "
+                      f"({100 * sigma / mean:.3f} %) of {len(values)} samples, "
+                      f"ibias x {ibias_low:g}"),
+            "corner": corner, "mean": mean, "sigma": sigma,
+            "samples": len(values), "reference_current": low})
+    return min(results, key=lambda result: result["reference_current"])
+
+
 def lowest(records, key):
     """Record with the lowest value of key; records are dicts with a 'where'."""
     if not records:

@@ -18,7 +18,7 @@ from frame_math import FrameError, check_log, read_figures  # noqa: E402
 from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
                                   corner_header, decade_poles, edge_step,
                                   fit_shaped_noise, format_parameters,
-                                  highest, lowest, parse_parameters,
+                                  highest, low_reference, parse_parameters,
                                   ramp_at, read_spectrum, read_waveform,
                                   shaped_noise, window_code_noise)
 
@@ -34,9 +34,14 @@ set ngbehavior=hsa
 """
 
 WORKERS = 2
-MISMATCH_SAMPLES = 10
+MISMATCH_SAMPLES = 30
 FOLD_POINTS = 3
 LEAKAGE_LEVELS = 3
+
+# The conversion-time case takes Iref at its mean - 3 sigma over mismatch,
+# times the low end of the ibias tolerance that the datasheet states.
+REFERENCE_SIGMAS = 3.0
+IBIAS_LOW = 0.98
 
 # Noise fits: one pole a decade over the band that the count weighs. The
 # isns fit starts at 1 Hz because the spectrum peaks near the loop crossover
@@ -331,20 +336,22 @@ def _worst_runs(folder, header_text, netlist, corners):
         nominal.write_text(corner_header(header_text, corner))
         jobs[f"{name}_align"] = (corner_folder / "align", nominal, "align")
         jobs[f"{name}_dc"] = (corner_folder / "dc", nominal, "dc")
-        places[f"{name}_dc"] = (name, "nominal")
+        places[f"{name}_dc"] = (name, None)
         for seed in range(1, MISMATCH_SAMPLES + 1):
             sample = corner_folder / f"sample_{seed}"
             sample.mkdir(parents=True, exist_ok=True)
             sample_header = sample / "header.spice"
             sample_header.write_text(corner_header(header_text, corner, seed))
             jobs[f"{name}_sample_{seed}"] = (sample / "dc", sample_header, "dc")
-            places[f"{name}_sample_{seed}"] = (name, f"mismatch seed {seed}")
+            places[f"{name}_sample_{seed}"] = (name, seed)
     figures = run_decks(jobs, netlist)
 
     currents = []
-    for job, (corner_name, sample) in places.items():
+    for job, (corner_name, seed) in places.items():
         dc = figures[job]
+        sample = "nominal" if seed is None else f"mismatch seed {seed}"
         currents.append({"where": f"{corner_name}, {sample}",
+                         "corner": corner_name, "seed": seed,
                          "reference_current": dc["reference_current"],
                          "pass_current": dc["pass_current"],
                          "pedestal_current": dc["pedestal_current"]})
@@ -363,7 +370,9 @@ def _worst_runs(folder, header_text, netlist, corners):
 
 def worst_case(parameters, currents, aligns):
     """Conversion-time case from a corner's parameters and the sweep."""
-    reference = lowest(currents, "reference_current")
+    reference = low_reference([record for record in currents
+                               if record["seed"] is not None],
+                              IBIAS_LOW, REFERENCE_SIGMAS, MISMATCH_SAMPLES)
     passing = highest(currents, "pass_current")
     align = highest(aligns, "clocks")
 
@@ -387,9 +396,11 @@ def worst_conversion_parameters(folder, header, netlist, corner_path):
     """Parameter file of the conversion-time case; returns its path.
 
     It starts from the corner's own file, as write_parameters wrote it. Then
-    reference_current is the lowest Iref, pedestal_current and
-    we_leakage_current are those of the largest pass current at zero sensor
-    current, over the three corners and a mismatch run at each, and
+    reference_current is Iref's mean - 3 sigma over the mismatch samples of
+    the corner where that is lowest, times the low end of ibias,
+    pedestal_current and we_leakage_current are those of the largest pass
+    current at zero sensor current, over the three corners and a mismatch
+    run at each, and
     capacitance and align_voltage are the pair with the longest align phase
     over the corners.
     """
@@ -418,8 +429,8 @@ def _worst(folder, header, netlist, corner_path):
         f"seeds 1 to {MISMATCH_SAMPLES}, of the potentiostat and reference "
         "at zero sensor current.",
         "",
-        f"reference_current: lowest Iref, "
-        f"{found['reference_current'][1]:.6g} A at {found['reference_current'][0]}",
+        f"reference_current: Iref at {found['reference_current'][0]}, "
+        f"{found['reference_current'][1]:.6g} A",
         f"pedestal_current, we_leakage_current: largest pass current, "
         f"{found['pass_current'][1]:.6g} A at {found['pass_current'][0]}",
         f"capacitance, align_voltage: longest align phase, "

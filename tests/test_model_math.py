@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "scripts"))
-from model_math import (ModelError, OverRange, agreement_lsb, conversion_ms,  # noqa: E402
-                        counts_in_range, endpoint_inl, read_conversions,
+from model_math import (ModelError, OverRange, agreement_lsb, code,  # noqa: E402
+                        conversion_ms, counts_in_range, endpoint_inl, read_conversions,
                         read_parameter, reference_margin_pct, rms_deviation,
                         section_coefficients, shaped_sequence, spectrum_integral,
                         white_deviation)
@@ -83,6 +83,23 @@ def test_reference_margin_known_answer():
     # 16,964 scaled clocks against 17,608 allowed
     assert reference_margin_pct(33356, 16384) == pytest.approx(3.65743, abs=1e-4)
     assert reference_margin_pct(34000, 16384) == pytest.approx(0.0)
+
+
+# code at 5 nA
+def test_code_known_answer():
+    assert code(16385, 2) == 16383
+    assert code(16386, 2) == 16384
+
+
+@pytest.mark.parametrize("counts", [(65535, 2), (16385, 65535)])
+def test_over_range_gives_no_code(counts):
+    with pytest.raises(OverRange):
+        code(*counts)
+
+
+def test_swapped_counts_fail():
+    with pytest.raises(ModelError):
+        code(2, 16385)
 
 
 # agreement

@@ -14,6 +14,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from model_parameter_math import (ParameterError, align_clocks,  # noqa: E402
                                   corner_header, decade_poles, edge_step,
                                   fit_shaped_noise, format_parameters,
+                                  low_reference,
                                   parse_parameters, ramp_at, read_spectrum,
                                   read_waveform, shaped_noise,
                                   window_code_noise)
@@ -346,13 +347,81 @@ def test_align_clocks_known_answer():
     assert align_clocks(2e-12, 0.34, 5e-9) == pytest.approx(136.0)
 
 
+# Thirty samples a corner, alternating mean + d and mean - d: the sample
+# deviation is d sqrt(30 / 29).
+def spread(corner, mean, deviation, count=30):
+    return [{"where": f"{corner}, mismatch seed {seed}", "corner": corner,
+             "seed": seed, "reference_current": mean + (deviation if seed % 2 else -deviation),
+             "pass_current": 100e-12, "pedestal_current": 95e-12}
+            for seed in range(1, count + 1)]
+
+
+def test_low_reference_known_answer():
+    low = low_reference(spread("ss_0C_1v71", 5.25e-9, 0.02e-9), 0.98)
+    sigma = 0.02e-9 * math.sqrt(30 / 29)
+    assert low["reference_current"] == pytest.approx((5.25e-9 - 3 * sigma) * 0.98)
+    assert low["mean"] == pytest.approx(5.25e-9)
+    assert low["sigma"] == pytest.approx(sigma)
+    assert low["samples"] == 30
+    assert low["corner"] == "ss_0C_1v71"
+
+
+def test_low_reference_scales_with_sigmas_and_ibias():
+    records = spread("tt_27C_1v80", 5.3e-9, 0.05e-9)
+    one = low_reference(records, 1.0, sigmas=1.0)["reference_current"]
+    three = low_reference(records, 0.98)["reference_current"]
+    sigma = 0.05e-9 * math.sqrt(30 / 29)
+    assert one == pytest.approx(5.3e-9 - sigma)
+    assert three == pytest.approx((5.3e-9 - 3 * sigma) * 0.98)
+
+
+# A corner with the higher mean but the wider spread can be the worst.
+@pytest.mark.parametrize("flip", [False, True])
+def test_low_reference_takes_the_worst_corner_in_both_orders(flip):
+    narrow = spread("ss_0C_1v71", 5.25e-9, 0.01e-9)
+    wide = spread("ff_70C_1v89", 5.30e-9, 0.05e-9)
+    records = wide + narrow if flip else narrow + wide
+    low = low_reference(records, 0.98)
+    assert low["corner"] == "ff_70C_1v89"
+    assert "ff_70C_1v89" in low["where"]
+
+
+def test_low_reference_needs_thirty_samples_a_corner():
+    records = spread("ss_0C_1v71", 5.25e-9, 0.02e-9) + spread("tt_27C_1v80", 5.3e-9,
+                                                              0.02e-9, count=29)
+    with pytest.raises(ParameterError):
+        low_reference(records, 0.98)
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), -5e-9, 0.0, "5n"])
+def test_low_reference_refuses_a_garbled_sample(value):
+    records = spread("ss_0C_1v71", 5.25e-9, 0.02e-9)
+    records[4]["reference_current"] = value
+    with pytest.raises(ParameterError):
+        low_reference(records, 0.98)
+
+
+@pytest.mark.parametrize("factor", [0.0, -0.98, 1.02])
+def test_low_reference_refuses_a_bad_ibias_factor(factor):
+    with pytest.raises(ParameterError):
+        low_reference(spread("ss_0C_1v71", 5.25e-9, 0.02e-9), factor)
+
+
+def test_low_reference_without_samples_fails():
+    with pytest.raises(ParameterError):
+        low_reference([], 0.98)
+
+
 def currents(first, second):
     return [
-        {"where": "tt_27C_1v80, nominal", "reference_current": first[0],
+        {"where": "tt_27C_1v80, nominal", "corner": "tt_27C_1v80", "seed": None,
+         "reference_current": first[0],
          "pass_current": first[1], "pedestal_current": first[2]},
-        {"where": "ff_70C_1v89, mismatch seed 3", "reference_current": second[0],
+        {"where": "ff_70C_1v89, mismatch seed 3", "corner": "ff_70C_1v89", "seed": 3,
+         "reference_current": second[0],
          "pass_current": second[1], "pedestal_current": second[2]},
-    ]
+    ] + spread("ss_0C_1v71", 5.25e-9, 0.02e-9) + spread("ff_70C_1v89", 5.4e-9, 0.02e-9,
+                                                        count=29)
 
 
 ALIGNS = [
@@ -373,8 +442,10 @@ def test_worst_case_in_both_orders(flip):
         records.reverse()
         aligns.reverse()
     worst, found = worst_case(sample_parameters(), records, aligns)
-    assert worst["reference_current"] == 4.91e-9
-    assert found["reference_current"][0] == "tt_27C_1v80, nominal"
+    # The nominal run's low Iref is no sample. ss has the lower mean - 3 sigma.
+    sigma = 0.02e-9 * math.sqrt(30 / 29)
+    assert worst["reference_current"] == pytest.approx((5.25e-9 - 3 * sigma) * 0.98)
+    assert found["reference_current"][0].startswith("ss_0C_1v71, mean 5.2500 nA")
     assert worst["pedestal_current"] == 115e-12
     assert worst["we_leakage_current"] == pytest.approx(8e-12)
     assert found["pass_current"][0] == "ff_70C_1v89, mismatch seed 3"
@@ -388,6 +459,12 @@ def test_worst_case_in_both_orders(flip):
 def test_worst_case_without_runs_fails():
     with pytest.raises(ParameterError):
         worst_case(sample_parameters(), [], ALIGNS)
+
+
+def test_worst_case_with_too_few_samples_fails():
+    with pytest.raises(ParameterError):
+        worst_case(sample_parameters(), spread("ss_0C_1v71", 5.25e-9, 0.02e-9,
+                                               count=10), ALIGNS)
 
 
 # ---------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# core_png.py  picture of the drawn core for the datasheet
+# layout_png.py  picture of a drawn block for the datasheet
 # ---------------------------------------------------------------------------
 
 import sys
