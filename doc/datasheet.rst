@@ -21,10 +21,12 @@ folds, so the overshoot of each down-ramp carries into the next fold and only
 the last comparison reaches the count.
 
 The core (integrator, bridge, reset switch, integrating capacitor and vcm
-filter) is drawn and extracted. The potentiostat, reference, comparator and
-drivers are simulated as schematics with junction areas and estimated wire
+filter) and the reference (mirror, pedestal, bias outputs, divider and
+decoupling capacitors) are drawn and extracted. The potentiostat, comparator
+and drivers are simulated as schematics with junction areas and estimated wire
 loads. Every figure below names its run and says whether it comes from the
-schematic or the extracted core. Full 14-bit conversions, which are too long
+schematic or an extracted block. Figures that do not name the reference were
+taken with its earlier schematic (a 200:1 mirror, Iref 4.95 to 5.10 nA). Full 14-bit conversions, which are too long
 for transistors, run on a real-number model whose parameters come from block
 runs at the same corner (section 6). The sequencer has its own testbench,
 reset test and trip through the kit's OpenROAD flow (section 7).
@@ -55,7 +57,7 @@ The analog top ``sokfoldslope`` has the following ports.
      - working electrode
    * - ibias
      - in
-     - 1 uA bias current, drawn out of the pin
+     - 1 uA bias current, drawn out of the pin, within ±2 %
    * - clk
      - in
      - 1 MHz conversion clock
@@ -119,10 +121,14 @@ Iped is a 100 pA pedestal sink on WE, which keeps the count positive and the
 potentiostat biased at zero sensor current. The host subtracts N0, the count
 of a conversion at zero sensor current, which holds Iped and the constant
 switch charge. A conversion that reaches 34,000 clocks ends with count 65,535
-(over-range). count is not clipped at 16,383, so a reference somewhat below
-5 nA still converts 5 nA. With the largest pedestal and longest align phase
-found over the corners and mismatch, the reference may fall to 4.81 nA
-(3.9 % low) before a 5 nA conversion reaches 34 ms (section 6).
+(over-range). count is not clipped at 16,383.
+
+The full scale is 5 nA plus a guard band. Iref is 5.26 nA at ss_0C_1v71 and
+5.33 nA at tt_27C_1v80 with nominal devices, so that at Iref's mean - 3 sigma
+over mismatch, with ibias 2 % low, 5 nA still gives a code of at most 16,383
+and a conversion within 34 ms (section 6). ibias must therefore be within
+±2 % of 1 uA, because Iref follows it. A 5 nA input gives a code near 15,370
+at typical.
 
 4 Calibration and host timing
 =============================
@@ -271,10 +277,10 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - +1.56, +0.59
      - -2.34, -2.34
      - %
-   * - Gain error before calibration, full conversion at 2.5 nA (model)
+   * - Gain error before calibration, full conversion at 2.5 nA (model, extracted reference)
      - reported
      -
-     - +0.56
+     - +1.39
      -
      - %
    * - N0, 10 mismatch samples (zero_frame, extracted core, CI)
@@ -414,11 +420,13 @@ each run folder (cells.spice) shows, although the sign-off command's table
 labels every row as met on the schematic. With the schematic core, before
 the core was drawn, 10 mismatch samples at ff_70C_1v89 counted 3 to 4.
 
-The gain error is the code against Is x 128 / 5 nA, before any calibration
-of Iref. On the short frame one count is 3.9 % of the 1 nA code, so that row
-mostly shows quantisation. The full conversion on the model at
-ss_0C_1v71 gives a mean code of 8237.6 at 2.5 nA against 8192 for a 5 nA
-reference, which is the reference's own error (4.972 nA).
+The gain error is the code against Is x K / 5.33 nA, the nominal Iref at
+tt_27C_1v80, before any calibration of Iref. The frame rows above took it
+against 5 nA with the earlier reference. On the short frame one count is
+3.9 % of the 1 nA code, so that row mostly shows quantisation. The full
+conversion on the model at ss_0C_1v71 gives a mean code of 7791.6 at 2.5 nA
+against 7684.7 for the nominal reference, which is the reference's own
+shift at that corner (5.257 nA).
 
 The frame and zero_frame benches run at ngspice's default gmin of 1 pS,
 which puts about 25 pA of extra current on the pass path at tt_27C_1v80
@@ -462,9 +470,9 @@ noise, which is already in the isns spectrum, takes its place, so the shot
 noise is counted once.
 
 The ``model`` bench makes its own block runs through the corner's models and
-netlist (extracted core, schematic potentiostat, reference and comparator),
-writes the parameter file, and then runs the conversions. The table gives
-the parameters at ss_0C_1v71 and the run that gives each.
+netlist (extracted core and reference, schematic potentiostat and
+comparator), writes the parameter file, and then runs the conversions. The
+table gives the parameters at ss_0C_1v71 and the run that gives each.
 
 .. list-table::
    :header-rows: 1
@@ -474,10 +482,10 @@ the parameters at ss_0C_1v71 and the run that gives each.
      - ss_0C_1v71
      - Block run
    * - Iref
-     - 4.972 nA
+     - 5.257 nA
      - potentiostat and reference, operating point at zero sensor current
    * - Iped, WE leakage and 100 Gohm
-     - 99.3 pA, 6.2 pA
+     - 99.8 pA, 6.2 pA
      - same run, pedestal read across 1 ohm
    * - Integrating capacitance
      - 2.357 pF
@@ -486,14 +494,14 @@ the parameters at ss_0C_1v71 and the run that gives each.
      - 0.302 V
      - same run, down ramp after the release of reset extrapolated back to it
    * - Residual charge per fold
-     - -0.098, -0.091, -0.072 fC
+     - -0.101, -0.092, -0.072 fC
      - same run at pass currents of 0.11, 2.61 and 5.11 nA
    * - Charge of the change from up to down
-     - +1.23, +1.80, +2.39 fC
+     - +1.29, +1.87, +2.46 fC
      - same run and currents, step of vint across the edge from the ramps on
        both sides
    * - Leakage into sum
-     - 0.17 aA
+     - 15 aA
      - leakage run on the extracted core at three vint levels
    * - Threshold noise
      - 0.154 mV rms
@@ -502,16 +510,17 @@ the parameters at ss_0C_1v71 and the run that gives each.
      - 25.2 fA/rtHz white, sections at 1 and 10 Hz
      - .noise of the potentiostat at 2.5 nA, Ccell 100 nF, fitted 1 Hz to 10 kHz
    * - Reference noise
-     - 21.9 fA/rtHz white, sections from 0.1 Hz to 1 kHz
+     - 22.8 fA/rtHz white, sections from 0.1 Hz to 100 Hz
      - .noise of the reference output, fitted 0.1 Hz to 10 kHz
    * - Loop crossover
      - 0.56 Hz
      - .ac of sensor current to isns
 
 The table gives the model's figures. Each comes from ``signoff sim
-signoff/sokfoldslope.toml model --corner ss_0C_1v71`` (4 to 5 minutes) or
-``signoff sim signoff/sokfoldslope.toml model_frame --corner tt_27C_1v80``
-(6 minutes), which CI repeats with the same seeds.
+signoff/sokfoldslope.toml model --corner ss_0C_1v71 -j 2`` (about 7 minutes
+on two cores) with the extracted core and reference, or from ``signoff sim
+signoff/sokfoldslope.toml model_frame --corner tt_27C_1v80`` (6 minutes) with
+the earlier schematic reference. CI repeats both with the same seeds.
 
 .. list-table::
    :header-rows: 1
@@ -523,19 +532,23 @@ signoff/sokfoldslope.toml model --corner ss_0C_1v71`` (4 to 5 minutes) or
      - Unit
    * - INL, end-point fit, 41 points from 0 to 5 nA, noise off (model)
      - 2
-     - 0.875
+     - 0.85
      - LSB
    * - Code noise at 2.5 nA, 64 conversions (model)
      - 1.2 (0.9 stretch)
-     - 0.845
+     - 0.809
      - LSB rms
    * - Conversion time at 5 nA, worst case (model)
      - 34
-     - 33.62
+     - 33.08
      - ms
+   * - Largest code at 5 nA, worst case (model)
+     - 16,383 own
+     - 16,143
+     - LSB
    * - Reference margin at that case (model)
      - reported
-     - 2.1
+     - 5.2
      - %
    * - Short frame codes at 1 and 4 nA, model against transistors, tt (model_frame)
      - 1
@@ -545,9 +558,9 @@ signoff/sokfoldslope.toml model --corner ss_0C_1v71`` (4 to 5 minutes) or
 .. image:: model_transfer.png
 
 The INL is the saw-tooth of the integer codes against the end-point line,
-because the 41 inputs step by 411.9 LSB. The fold charge changes by 0.026 fC
+because the 41 inputs step by 389.6 LSB. The fold charge changes by 0.028 fC
 from 0 to 5 nA. Most of that change is a gain error, and its bow from a
-straight line, 0.006 fC at mid-range, adds 0.08 LSB over 64 folds.
+straight line, 0.006 fC at mid-range, adds 0.07 LSB over 64 folds.
 
 Each of the 64 conversions at 2.5 nA draws its noise from its own seed. The
 histogram shows the counts.
@@ -556,9 +569,9 @@ histogram shows the counts.
 
 The floor that shot noise and quantisation set can be computed by hand at
 ss_0C_1v71. The pass current of 2.605 nA over the up-time of 16.384 ms gives
-sqrt(q I T) = 2.62 fC, which is 0.526 LSB of 4.972 fC. A shot-limited reference
-over the down-time of 8.58 ms gives the same 0.526 LSB, and quantisation gives
-0.289 LSB. Together they make 0.80 LSB rms, so the model's 0.845 LSB sits 6 %
+sqrt(q I T) = 2.62 fC, which is 0.497 LSB of 5.257 fC. A shot-limited reference
+over the down-time of 8.12 ms gives the same 0.497 LSB, and quantisation gives
+0.289 LSB. Together they make 0.76 LSB rms, so the model's 0.809 LSB sits 6 %
 above that floor. The bench also runs each source alone, with the 64 inputs
 spread over one LSB, so that each figure holds that source and the
 quantisation. Taking the quantisation out by hand gives the table below.
@@ -571,35 +584,74 @@ quantisation. Taking the quantisation out by hand gives the table below.
      - Printed
      - Without quantisation
    * - Reference current, white and flicker
-     - 0.663
-     - 0.596
+     - 0.491
+     - 0.396
    * - isns (pass device channel noise and OTA_P)
-     - 0.616
-     - 0.543
+     - 0.607
+     - 0.533
    * - Threshold noise
-     - 0.294
-     - 0.045
+     - 0.438
+     - 0.327
    * - Sensor shot noise through the loop's low-pass
-     - 0.303
-     - 0.086
+     - 0.309
+     - 0.104
    * - Quantisation (no noise)
      - 0.291
      -
 
-The reference dominates. Its white noise is 0.30 of the shot noise of 5 nA in
-power, because the mirror runs in strong inversion, but its flicker noise
-below 10 Hz adds more than that saves. Because every conversion draws its own
+isns dominates. The reference's share fell from 0.596 LSB with the earlier
+W 1 / L 8 mirror units to 0.396 LSB with the W 2 / L 16 units, whose fourfold
+area lowers the flicker noise below 10 Hz. Its white noise is 0.31 of the
+shot noise of Iref in power, because the mirror runs in strong inversion.
+The threshold share rose from 0.045 to 0.327 LSB with the 5.26 nA reference.
+In the threshold-only run 10 of the 64 counts differ by one or two from the
+run without noise, so some decision flips are not carried into the next
+fold. That was not traced further. Because every conversion draws its own
 seed, each sees an independent sample of the flicker below 1 Hz, whereas 64
 conversions in a row (2.2 s) share the noise below about 0.5 Hz. So the
 figure overstates what a host sees over one record. The isns fit is flat
 above 10 kHz, where the spectrum rises, and misses 2 to 3.5 % of the isns
 share.
 
-The conversion-time row runs its 5 nA conversion on a parameter file that
-takes the worst value of three parameters over the three corners at nominal
-devices and over 10 mismatch samples a corner (seeds 1 to 10) of the
-potentiostat and reference. The bench finds each one in its own runs, as the
-table gives.
+The conversion-time and largest-code rows run a 5 nA conversion and a
+conversion at zero on a parameter file that takes the worst value of three
+parameters over the three corners at nominal devices and over 30 mismatch
+samples a corner (seeds 1 to 30) of the potentiostat and reference. Iref is
+the mean - 3 sigma of a corner's samples times 0.98, for ibias at the low end
+of its tolerance, at the corner where that is lowest. The other two are the
+largest value found. The table gives the sweep of the ss_0C_1v71 model run
+above, with the extracted reference.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 12 22 22
+
+   * - Corner
+     - Iref, nominal devices
+     - Iref, mean
+     - sigma
+     - mean - 3 sigma, ibias x 0.98
+     - Largest pass current at zero
+   * - tt_27C_1v80
+     - 5.333 nA
+     - 5.334 nA
+     - 0.48 %
+     - 5.152 nA
+     - 112.9 pA
+   * - ss_0C_1v71
+     - 5.257 nA
+     - 5.259 nA
+     - 0.51 %
+     - 5.075 nA
+     - 109.3 pA
+   * - ff_70C_1v89
+     - 5.422 nA
+     - 5.423 nA
+     - 0.44 %
+     - 5.245 nA
+     - 124.4 pA
+
+The worst case therefore takes the following values.
 
 .. list-table::
    :header-rows: 1
@@ -608,22 +660,47 @@ table gives.
    * - Parameter
      - Worst value
      - Found at
-   * - Lowest Iref
-     - 4.912 nA
-     - ss_0C_1v71, mismatch seed 1
+   * - Iref, mean - 3 sigma times 0.98
+     - 5.075 nA
+     - ss_0C_1v71, 30 mismatch samples
    * - Largest pass current at zero sensor current (Iped, WE leakage and the sensor's 100 Gohm)
-     - 123.1 pA
-     - ff_70C_1v89, mismatch seed 7
+     - 124.4 pA
+     - ff_70C_1v89, mismatch seed 14
    * - Longest align phase, C (vint after reset - vth) / Iref
-     - 143.2 clocks
+     - 135.4 clocks
      - ss_0C_1v71, nominal devices (capacitor high)
 
-That conversion takes 33,624 clocks and counts 17,086. The reference could
-fall a further 2.1 % before it reached 34,000 clocks, that is to 4.81 nA or
-3.9 % below 5 nA. A conversion that ends over range, with count 65,535,
-gives no conversion time, so the row fails rather than reading 34.0 ms. The
-planted fault of a 21st unit in the reference stack lowers the worst Iref to
-4.672 nA and shows this.
+At ss_0C_1v71 the 5 nA conversion takes 33,077 clocks and counts 16,544, and
+the conversion at zero counts 401, so the largest code at 5 nA is 16,143. The
+reference could fall a further 5.2 % before the conversion reached 34,000
+clocks, and 1.5 % before the code passed 16,383. A conversion that ends over
+range, with count 65,535, gives neither figure, so both rows fail rather than
+read a value. The model bench was run at each corner with the same sweep,
+so only the corner's own parameters differ.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure (model, extracted core and reference)
+     - tt_27C_1v80
+     - ss_0C_1v71
+     - ff_70C_1v89
+   * - Conversion time at 5 nA, worst case
+     - TT_MS ms
+     - 33.08 ms
+     - FF_MS ms
+   * - Largest code at 5 nA, worst case
+     - TT_CODE
+     - 16,143
+     - FF_CODE
+
+The planted fault of a twentieth unit in the output stack, drawn in place of
+the last dummy of the array, lowers the worst Iref to 4.819 nA and gives a
+code of 17,000 at 5 nA, which fails the largest-code row. Its conversion
+time, 33.96 ms, stays inside the limit, so the conversion-time row alone
+would miss it (``signoff sim signoff/sokfoldslope.toml model --corner
+ss_0C_1v71 -j 2`` on a copy with the patch applied and the layout rebuilt).
 
 The model's short frame (2 folds of 64 clocks, noise off) on parameters from
 block runs at tt_27C_1v80 gave counts of 3, 28 and 104 at 0, 1 and 4 nA. The
@@ -709,9 +786,9 @@ applies to a copy, and each must make its row fail.
    * - Isolated p-well's tap on vss
      - LVS of the core
      - netlist mismatch
-   * - 21st unit in the reference stack
-     - model_conversion_time
-     - worst Iref 4.672 nA, 5 nA ends over range
+   * - Twentieth unit in the reference's output stack
+     - model_code_5na
+     - worst Iref 4.819 nA, code 17,000 at 5 nA
    * - DOWN never skipped
      - logic_bench
      - 151 failures
@@ -846,6 +923,23 @@ caught by LVS. The core measures 41,451 um2.
 
 .. image:: core_layout.png
 
+The reference is drawn the same way by its own script. The ten diode units,
+the nineteen units of the output stack and the twenty of the pedestal stack
+are identical W 2 / L 16 devices in one 7 by 7 array with a dummy at each end
+of every row, placed so that each group has its centroid on the middle unit.
+The stacks run through the array row by row, turning at each end. The
+cascodes sit in one row with their own dummies. The two divider strings
+alternate unit by unit in one row of W 1.41 / L 180 resistors with a dummy at
+each end, so that vcm, dump and vth follow the same gradient. The decoupling
+capacitors are arrays of 29 um cap_mim_m3_1 units beside the divider. Every
+device has its own guard ring, and every port is labelled on its metal2
+spine. ``signoff run signoff/reference.toml -j 2`` ends with DRC clean in
+KLayout and Magic, an LVS match and its Iref row met on the extracted
+netlist (section 5). The reference measures AREA um2 and extracts as 181
+devices, 30 of them dummies.
+
+.. image:: reference_layout.png
+
 10 Design choices
 =================
 
@@ -916,10 +1010,22 @@ supply, and the tail's noise cancels in OTA_P's mirror. Its input noise
 reaches isns with little gain at the fold frequency. An on-chip 20 pF
 capacitor on WE bounds the WE pole when only the pad is connected.
 
-The 5 nA reference is a 200:1 cascoded PMOS mirror of long series devices in
-strong inversion, which quarters the mirror noise power against weak
-inversion. The pedestal is a copy of the reference branch mirrored 60:1 by
-NMOS devices onto WE. The divider gives vcm and vth from one string and dump
+The reference is a 190:1 cascoded PMOS mirror of W 2 / L 16 units in strong
+inversion, which quarters the mirror noise power against weak inversion. Ten
+units in parallel form the input diode and nineteen in series the output, so
+Iref sits 5 % above 5 nA. That guard band keeps 5 nA inside 14 bits: Iref's
+sigma under mismatch is 0.40 % at ss_0C_1v71, and with ibias 2 % low its
+mean - 3 sigma must still exceed 5 nA x 16,384 / 16,383. A 200:1 mirror of the
+same units would leave about 4.84 nA there, by scaling. The unit has four
+times the area of the earlier W 1 / L 8 unit, which halved the sigma from
+0.76 %. Every device on the mirror gate is 2 um wide, because the kit's
+current per square changes by up to 2.5 times between its width bins. The
+cascodes are matched by their gate-source voltage instead of their density,
+since no width bin holds both 190:1 in W/L and a practical length. Two
+W 1 / L 0.5 devices at 1 uA sit within 6 mV of the W 1 / L 20 output cascode
+at 5.3 nA over the corners, so the drains of the mirror agree within 8 mV.
+The pedestal is a copy of the reference branch (twenty units, 5 nA) mirrored
+60:1 by NMOS devices onto WE. The divider gives vcm and vth from one string and dump
 from a string of its own, so that the dump steps never reach vcm, and the
 integrator takes vcm through a 500 kohm and 2 pF filter. The strings use wide
 poly units for matching, because sum - dump moves the fold charge.

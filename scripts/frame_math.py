@@ -15,7 +15,9 @@ run and K the number of up-clocks in the frame:
 
 import re
 
-REFERENCE_NOMINAL = 5e-9
+# Iref of the drawn reference at tt_27C_1v80 with nominal devices. It sits
+# 5 % above 5 nA, the guard band at the top of the range.
+REFERENCE_NOMINAL = 5.33e-9
 COUNT_MAX = 65535
 
 # A transient that started from a failed operating point prints these.

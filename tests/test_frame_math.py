@@ -19,8 +19,9 @@ def test_known_answer():
     assert figures["code"] == 105
     assert figures["ideal"] == pytest.approx(104.489796, abs=1e-6)
     assert figures["error_lsb"] == pytest.approx(0.510204, abs=1e-6)
-    # against the nominal 5 nA the ideal is 102.4, so the gain is 2.54 % high
-    assert figures["gain_error_pct"] == pytest.approx(2.539062, abs=1e-6)
+    # against the nominal 5.33 nA the ideal is 96.06004, so the gain is
+    # 9.30664 % high
+    assert figures["gain_error_pct"] == pytest.approx(9.306641, abs=1e-6)
 
 
 # both orders

@@ -36,7 +36,8 @@ through d_cosim.
 The table gives the main figures. The core (integrator, bridge, reset
 switch, capacitors and vcm filter) is drawn, and every run below simulates its
 extracted netlist. The potentiostat, reference and comparator are schematics
-with junction areas and estimated wire loads. Figures are at tt_27C_1v80
+with junction areas and estimated wire loads. The reference has since been
+drawn as well (datasheet, section 9), and the runs below predate it. Figures are at tt_27C_1v80
 unless the row says otherwise, from the run named in its last column. The
 sokfoldslope datasheet, section 5, has all corners.
 
@@ -92,7 +93,7 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: potentiostat, reference, bridge, integrator, core, comparator, and the analog top `sokfoldslope` |
-| `layout/` | Magic Tcl script of the drawn core (`make layout`), and the script of its picture |
+| `layout/` | Magic Tcl scripts of the drawn core and reference (`make layout`), and the script of their pictures |
 | `rtl/` | `fold_sequencer` and its d_cosim wrapper |
 | `model/` | real-number model of the analog path and its conversion testbench |
 | `flow/` | the sequencer's design for the stock OpenROAD flow |
