@@ -126,9 +126,11 @@ switch charge. A conversion that reaches 34,000 clocks ends with count 65,535
 The full scale is 5 nA plus a guard band. Iref is 5.26 nA at ss_0C_1v71 and
 5.33 nA at tt_27C_1v80 with nominal devices, so that at Iref's mean - 3 sigma
 over mismatch, with ibias 2 % low, 5 nA still gives a code of at most 16,383
-and a conversion within 34 ms (section 6). ibias must therefore be within
-±2 % of 1 uA, because Iref follows it. A 5 nA input gives a code near 15,370
-at typical.
+and a conversion within 34 ms (section 6). That holds while Iref stays above
+5 nA x 16,384 / 16,383 = 5.0003 nA. ibias must therefore be within ±2 % of
+1 uA, because Iref follows it: 2 % less ibias lowers Iref by 1.8 % in
+reference_dc, and the model takes the full 2 %. A 5 nA input gives a code
+near 15,370 at typical.
 
 4 Calibration and host timing
 =============================
@@ -185,8 +187,8 @@ sign-off configuration hold the simulation to 120 s at 100 nF and 1200 s at
 N0 drifts with the pedestal and the junction leakage on WE over temperature,
 so it is valid at the temperature where it was taken. The table gives N0
 computed from the pass current at zero sensor current and Iref, printed by
-``signoff sim signoff/sokfoldslope.toml potentiostat_dc --corner CORNER`` on
-the schematic.
+``signoff sim signoff/sokfoldslope.toml potentiostat_dc --corner CORNER -j 2``
+with the schematic potentiostat and the extracted reference.
 
 .. list-table::
    :header-rows: 1
@@ -198,25 +200,26 @@ the schematic.
      - N0, full conversion
      - N0, short frame
    * - ss_0C_1v71
-     - 105.44 pA
-     - 4.9725 nA
-     - 347.43
-     - 2.714
+     - 105.97 pA
+     - 5.2572 nA
+     - 330.25
+     - 2.580
    * - tt_27C_1v80
-     - 109.36 pA
-     - 5.0535 nA
-     - 354.55
-     - 2.770
+     - 109.71 pA
+     - 5.3325 nA
+     - 337.09
+     - 2.634
    * - ff_70C_1v89
-     - 120.98 pA
-     - 5.1365 nA
-     - 385.91
-     - 3.015
+     - 121.41 pA
+     - 5.4216 nA
+     - 366.89
+     - 2.866
 
-From ss_0C_1v71 to ff_70C_1v89, N0 drifts by 0.55 LSB per C of a full
-conversion (2^14 up-clocks) and 0.0043 LSB per C of the short frame. At the
-typical process alone the drift is 0.24 LSB per C from 0 to 27 C and 0.72 LSB
-per C from 27 to 70 C, so it is not linear. About half of the rise is junction
+From ss_0C_1v71 to ff_70C_1v89, N0 drifts by 0.52 LSB per C of a full
+conversion (2^14 up-clocks) and 0.0041 LSB per C of the short frame. At the
+typical process alone, with the earlier schematic reference, the drift was
+0.24 LSB per C from 0 to 27 C and 0.72 LSB per C from 27 to 70 C, so it is
+not linear. About half of the rise is junction
 leakage (7.5 pA at 70 C against 0.03 pA at 0 C) and the rest is the pedestal
 mirror.
 
@@ -391,6 +394,36 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - 99.3
      - 114.6
      - pA
+   * - Iref, nominal devices (reference_dc, extracted reference)
+     - reported
+     - 5.333
+     - 5.257
+     - 5.422
+     - nA
+   * - Iref sigma, 30 mismatch samples (reference_dc, extracted reference)
+     - reported
+     - 0.39
+     - 0.42
+     - 0.36
+     - %
+   * - Iref with ibias 2 % low, mean - 3 sigma of 30 samples (reference_dc, extracted reference)
+     - 5.0003 own, minimum
+     - 5.172
+     - 5.095
+     - 5.264
+     - nA
+   * - ib_pot, ib_int, ib_cmp over 30 samples (reference_dc, extracted reference)
+     - reported
+     - 0.983 to 1.020
+     - 0.980 to 1.019
+     - 0.986 to 1.020
+     - uA
+   * - Largest abs(dump - vcm), 30 samples (reference_dc, extracted reference)
+     - reported
+     - 0.76
+     - 0.72
+     - 0.80
+     - mV
    * - vdd to isns at 10 Hz and 2.6 kHz, 2.5 nA (potentiostat_ac)
      - reported
      - 5.2, 3.4
@@ -675,8 +708,9 @@ the conversion at zero counts 401, so the largest code at 5 nA is 16,143. The
 reference could fall a further 5.2 % before the conversion reached 34,000
 clocks, and 1.5 % before the code passed 16,383. A conversion that ends over
 range, with count 65,535, gives neither figure, so both rows fail rather than
-read a value. The model bench was run at each corner with the same sweep,
-so only the corner's own parameters differ.
+read a value. ``signoff sim signoff/sokfoldslope.toml model --corner CORNER
+-j 2`` was run at each corner. Every run makes the same sweep, so only the
+corner's own parameters differ.
 
 .. list-table::
    :header-rows: 1
@@ -687,13 +721,13 @@ so only the corner's own parameters differ.
      - ss_0C_1v71
      - ff_70C_1v89
    * - Conversion time at 5 nA, worst case
-     - TT_MS ms
      - 33.08 ms
-     - FF_MS ms
+     - 33.08 ms
+     - 33.08 ms
    * - Largest code at 5 nA, worst case
-     - TT_CODE
      - 16,143
-     - FF_CODE
+     - 16,143
+     - 16,144
 
 The planted fault of a twentieth unit in the output stack, drawn in place of
 the last dummy of the array, lowers the worst Iref to 4.819 nA and gives a
@@ -935,8 +969,8 @@ capacitors are arrays of 29 um cap_mim_m3_1 units beside the divider. Every
 device has its own guard ring, and every port is labelled on its metal2
 spine. ``signoff run signoff/reference.toml -j 2`` ends with DRC clean in
 KLayout and Magic, an LVS match and its Iref row met on the extracted
-netlist (section 5). The reference measures AREA um2 and extracts as 181
-devices, 30 of them dummies.
+netlist (section 5). The reference measures 105,020 um2 (277 by 378 um) and
+extracts as 181 devices, 30 of them dummies.
 
 .. image:: reference_layout.png
 
@@ -1048,7 +1082,7 @@ next falling edge.
 
 The circuit has the following limitations.
 
-* N0 drifts by about 0.55 LSB per C of a full conversion, so it holds at the
+* N0 drifts by about 0.52 LSB per C of a full conversion, so it holds at the
   temperature where it was taken (section 4).
 * The host waits of section 4 are long, because OTA_P has a DC gain near 3.5.
 * The leakage into sum follows the integrator's offset at about 22 fA/mV on
