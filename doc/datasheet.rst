@@ -1048,11 +1048,13 @@ The reference is a 190:1 cascoded PMOS mirror of W 2 / L 16 units in strong
 inversion, which quarters the mirror noise power against weak inversion. Ten
 units in parallel form the input diode and nineteen in series the output, so
 Iref sits 5 % above 5 nA. That guard band keeps 5 nA inside 14 bits: Iref's
-sigma under mismatch is 0.40 % at ss_0C_1v71, and with ibias 2 % low its
-mean - 3 sigma must still exceed 5 nA x 16,384 / 16,383. A 200:1 mirror of the
-same units would leave about 4.84 nA there, by scaling. The unit has four
-times the area of the earlier W 1 / L 8 unit, which halved the sigma from
-0.76 %. Every device on the mirror gate is 2 um wide, because the kit's
+sigma under mismatch at ss_0C_1v71 is 0.42 % over 30 samples in the
+reference's own testbench and 0.51 % over the 30 samples of the model's
+sweep, whose draws differ because the potentiostat shares the netlist, and
+with ibias 2 % low its mean - 3 sigma must still exceed 5 nA x 16,384 /
+16,383. A 200:1 mirror of the same units would leave about 4.82 nA there, by
+scaling the model's sweep. The unit has four times the area of the earlier
+W 1 / L 8 unit, which cut the sigma from 0.76 %. Every device on the mirror gate is 2 um wide, because the kit's
 current per square changes by up to 2.5 times between its width bins. The
 cascodes are matched by their gate-source voltage instead of their density,
 since no width bin holds both 190:1 in W/L and a practical length. Two
