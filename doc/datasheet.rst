@@ -937,8 +937,20 @@ extracted core, the others on schematics. Every row held at every crossing.
      - 0
      - 0
      - 0
+   * - Iref, nA (reference_dc, extracted reference)
+     - 5.422
+     - 5.263
+     - 5.422
+     - reported
+   * - Iref with ibias 2 % low, nominal devices, nA (reference_dc, extracted reference)
+     - 5.325
+     - 5.168
+     - 5.326
+     - reported
 
-The comparator's delay was 4.3, 10.5 and 3.2 ns and its supply current 4.2,
+The reference rows come from ``signoff sim build/reference_crossings.toml
+reference_dc --corner CROSSING --samples 0 -j 2``, a copy of the reference's
+configuration with these corners. The comparator's delay was 4.3, 10.5 and 3.2 ns and its supply current 4.2,
 4.0 and 4.4 uA at the three crossings. The whole-circuit frame and the charge
 and leakage benches were not run at the crossings.
 
