@@ -26,9 +26,10 @@ decoupling capacitors) are drawn and extracted. The potentiostat, comparator
 and drivers are simulated as schematics with junction areas and estimated wire
 loads. Every figure below names its run and says whether it comes from the
 schematic or an extracted block. Figures that do not name the reference were
-taken with its earlier schematic (a 200:1 mirror, Iref 4.95 to 5.10 nA). Full 14-bit conversions, which are too long
-for transistors, run on a real-number model whose parameters come from block
-runs at the same corner (section 6). The sequencer has its own testbench,
+taken with its earlier schematic (a 200:1 mirror, Iref 4.95 to 5.10 nA).
+Full 14-bit conversions, which are too long for transistors, run on a
+real-number model whose parameters come from block runs at the same corner
+(section 6). The sequencer has its own testbench,
 reset test and trip through the kit's OpenROAD flow (section 7).
 
 2 Pins
@@ -268,6 +269,24 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - +0.05
      - +0.34
      - LSB
+   * - Short frame error at 4 nA (frame, extracted core and reference)
+     - ±2 typical, ±3
+     - +0.03
+     -
+     -
+     - LSB
+   * - Gain error before calibration at 4 nA, against 5.33 nA (frame, extracted core and reference)
+     - reported
+     - -0.06
+     -
+     -
+     - %
+   * - Supply current at 4 nA (frame, extracted core and reference)
+     - 60 typical
+     - 29.5
+     -
+     -
+     - uA
    * - Supply current (frame, extracted core, CI)
      - 60 typical
      - 29.5
@@ -950,9 +969,10 @@ extracted core, the others on schematics. Every row held at every crossing.
 
 The reference rows come from ``signoff sim build/reference_crossings.toml
 reference_dc --corner CROSSING --samples 0 -j 2``, a copy of the reference's
-configuration with these corners. The comparator's delay was 4.3, 10.5 and 3.2 ns and its supply current 4.2,
-4.0 and 4.4 uA at the three crossings. The whole-circuit frame and the charge
-and leakage benches were not run at the crossings.
+configuration with these corners. The comparator's delay was 4.3, 10.5 and 3.2
+ns and its supply current 4.2, 4.0 and 4.4 uA at the three crossings. The
+whole-circuit frame and the charge and leakage benches were not run at the
+crossings.
 
 9 Layout
 ========
@@ -1059,24 +1079,25 @@ capacitor on WE bounds the WE pole when only the pad is connected.
 The reference is a 190:1 cascoded PMOS mirror of W 2 / L 16 units in strong
 inversion, which quarters the mirror noise power against weak inversion. Ten
 units in parallel form the input diode and nineteen in series the output, so
-Iref sits 5 % above 5 nA. That guard band keeps 5 nA inside 14 bits: Iref's
-sigma under mismatch at ss_0C_1v71 is 0.42 % over 30 samples in the
-reference's own testbench and 0.51 % over the 30 samples of the model's
-sweep, whose draws differ because the potentiostat shares the netlist, and
-with ibias 2 % low its mean - 3 sigma must still exceed 5 nA x 16,384 /
-16,383. A 200:1 mirror of the same units would leave about 4.82 nA there, by
-scaling the model's sweep. The unit has four times the area of the earlier
-W 1 / L 8 unit, which cut the sigma from 0.76 %. Every device on the mirror gate is 2 um wide, because the kit's
-current per square changes by up to 2.5 times between its width bins. The
-cascodes are matched by their gate-source voltage instead of their density,
-since no width bin holds both 190:1 in W/L and a practical length. Two
-W 1 / L 0.5 devices at 1 uA sit within 6 mV of the W 1 / L 20 output cascode
-at 5.3 nA over the corners, so the drains of the mirror agree within 8 mV.
-The pedestal is a copy of the reference branch (twenty units, 5 nA) mirrored
-60:1 by NMOS devices onto WE. The divider gives vcm and vth from one string and dump
-from a string of its own, so that the dump steps never reach vcm, and the
-integrator takes vcm through a 500 kohm and 2 pF filter. The strings use wide
-poly units for matching, because sum - dump moves the fold charge.
+Iref sits 5 % above 5 nA. That guard band keeps 5 nA inside 14 bits. With
+ibias 2 % low, Iref's mean - 3 sigma under mismatch must still exceed 5 nA x
+16,384 / 16,383. At ss_0C_1v71 the sigma is 0.42 % over 30 samples in the
+reference's own testbench and 0.51 % over the 30 samples of the model's sweep,
+whose draws differ because the potentiostat shares the netlist. A 200:1 mirror
+of the same units would leave about 4.82 nA there, by scaling the model's
+sweep. The unit has four times the area of the earlier W 1 / L 8 unit, which
+cut the sigma from 0.76 %. Every device on the mirror gate is 2 um wide,
+because the kit's current per square changes by up to 2.5 times between its
+width bins. The cascodes are matched by their gate-source voltage instead of
+their density, since no width bin holds both 190:1 in W/L and a practical
+length. Two W 1 / L 0.5 devices at 1 uA sit within 6 mV of the W 1 / L 20
+output cascode at 5.3 nA over the corners, so the drains of the mirror agree
+within 8 mV. The pedestal is a copy of the reference branch (twenty units, 5
+nA) mirrored 60:1 by NMOS devices onto WE. The divider gives vcm and vth from
+one string and dump from a string of its own, so that the dump steps never
+reach vcm, and the integrator takes vcm through a 500 kohm and 2 pF filter.
+The strings use wide poly units for matching, because sum - dump moves the
+fold charge.
 
 The integrator is a folded cascode with an lvt PMOS input pair of W 64 / L 6
 in weak inversion, sinks of W 8 / L 20 and a standard-Vt PMOS load, sized for
