@@ -269,19 +269,19 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
      - +0.05
      - +0.34
      - LSB
-   * - Short frame error at 4 nA (frame, extracted core and reference)
+   * - Short frame error at 1 nA and 4 nA (frame, extracted core and reference)
      - ±2 typical, ±3
-     - +0.03
+     - +0.01, +0.03
      -
      -
      - LSB
-   * - Gain error before calibration at 4 nA, against 5.33 nA (frame, extracted core and reference)
+   * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, extracted core and reference)
      - reported
-     - -0.06
+     - -0.06, -0.06
      -
      -
      - %
-   * - Supply current at 4 nA (frame, extracted core and reference)
+   * - Supply current (frame, extracted core and reference)
      - 60 typical
      - 29.5
      -
