@@ -272,20 +272,20 @@ matching. The potentiostat rows are schematic. An empty cell was not run.
    * - Short frame error at 1 nA and 4 nA (frame, extracted core and reference)
      - ±2 typical, ±3
      - +0.01, +0.03
-     -
-     -
+     - 4 nA: -0.34
+     - 4 nA: -0.38
      - LSB
    * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, extracted core and reference)
      - reported
      - -0.06, -0.06
-     -
-     -
+     - 4 nA: +0.98
+     - 4 nA: -2.14
      - %
    * - Supply current (frame, extracted core and reference)
      - 60 typical
      - 29.5
-     -
-     -
+     - 28.9
+     - 30.6
      - uA
    * - Supply current (frame, extracted core, CI)
      - 60 typical
