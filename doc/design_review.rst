@@ -116,8 +116,9 @@ stands and the test or run that covers it.
      - caution
      - A strong-inversion cascoded mirror with long channels, and Iref
        printed at each corner.
-     - model_conversion_time, iref_na of frame and potentiostat_dc, and the
-       planted fault of a 21st unit in the reference stack
+     - model_conversion_time, model_code_5na, iref_na of frame and
+       potentiostat_dc, and the planted fault of an extra unit in the
+       reference's output stack
    * - S1
      - The count weights isns noise through 64 windows spread over 25 ms, so
        most of its response lies below 40 Hz, where the potentiostat loop does
@@ -164,8 +165,7 @@ stands and the test or run that covers it.
        lowest Iref, the largest pass current at zero sensor current and the
        longest align phase found over the three corners and 10 mismatch
        samples a corner.
-     - model_conversion_time, and the planted fault of a 21st unit in the
-       reference stack, which leaves it without a figure
+     - model_conversion_time, model_code_5na
    * - R12
      - OTA_P's balanced output was vdd minus the Vsg of its PMOS load, while
        the pass gate needs Vpol plus the Vgs of the pass device. At
@@ -297,3 +297,21 @@ stands and the test or run that covers it.
        0.12 pA/mV at 10 Hz at tt. The planted fault with the replica fed
        from vdd again gives 13.1 to 16.8 LSB.
      - supply_step, planted fault replica_fed_from_vdd
+   * - R23
+     - The top of the range had no margin at 3 sigma and none for an ibias
+       error. The reference alone at ss_0C_1v71 with an exact 1 uA ibias gave
+       Iref a mean of 4.954 nA and a sigma of 0.76 % over 30 samples, so its
+       mean - 3 sigma of 4.841 nA stood 0.6 % above the 4.81 nA at which a
+       5 nA conversion reaches 34,000 clocks. At Iref = 5.000 nA a 5 nA input
+       gives the code 16,384, one past 14 bits. The worst case came from ten
+       samples a corner, and the benches' 100 Mohm across ibias added about
+       0.4 % to Iref.
+     - serious
+     - The benches drive ibias with an exact 1 uA and nothing across it. The
+       reference is a 190:1 mirror of W 2 / L 16 units, centred at 5.26 nA at
+       ss and 5.33 nA at tt, and the datasheet bounds ibias to +-2 %. The
+       model's worst case takes Iref at the mean - 3 sigma of 30 samples a
+       corner times 0.98. On the extracted reference that gives 5.075 nA, a
+       5 nA conversion of 33.08 ms and a largest 5 nA code of 16,143.
+     - model_conversion_time, model_code_5na, reference_top_of_range, and
+       the planted fault of an extra unit in the reference's output stack
