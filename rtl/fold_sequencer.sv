@@ -38,8 +38,9 @@ module fold_sequencer #(
     logic [PHASE_WIDTH-1:0] phase, phase_next;
     logic [FOLD_WIDTH-1:0]  fold, fold_next;
     logic [TIME_WIDTH-1:0]  elapsed;
-    logic [15:0]            count_next;
+    logic [15:0]            total, total_next;
     logic                   over_range;
+    logic                   finished;
 
     assign over_range = (elapsed >= TIME_WIDTH'(OVER_RANGE_CLOCKS - 1));
 
@@ -48,7 +49,7 @@ module fold_sequencer #(
         state_next = state;
         phase_next = phase;
         fold_next  = fold;
-        count_next = count;
+        total_next = total;
 
         case (state)
             IDLE, DONE: begin
@@ -56,7 +57,7 @@ module fold_sequencer #(
                     state_next = RESET;
                     phase_next = '0;
                     fold_next  = '0;
-                    count_next = '0;
+                    total_next = '0;
                 end
             end
 
@@ -79,7 +80,7 @@ module fold_sequencer #(
                     fold_next = fold + 1'b1;
                     if (comp) begin
                         state_next = DOWN;
-                        count_next = count + 1'b1;
+                        total_next = total + 1'b1;
                     end else if (fold == FOLD_WIDTH'(FOLDS - 1)) begin
                         state_next = DONE;
                     end else begin
@@ -90,7 +91,7 @@ module fold_sequencer #(
 
             DOWN: begin
                 if (comp) begin
-                    count_next = count + 1'b1;
+                    total_next = total + 1'b1;
                 end else if (fold == FOLD_WIDTH'(FOLDS)) begin
                     state_next = DONE;
                 end else begin
@@ -105,9 +106,11 @@ module fold_sequencer #(
         // Over-range ends the conversion whatever the phase, with a full-scale count.
         if ((state == RESET || state == ALIGN || state == UP || state == DOWN) && over_range) begin
             state_next = DONE;
-            count_next = 16'hFFFF;
+            total_next = 16'hFFFF;
         end
     end
+
+    assign finished = (state != IDLE && state != DONE) && (state_next == DONE);
 
     // state and counters
     always_ff @(posedge clk or negedge rst_n) begin
@@ -115,18 +118,27 @@ module fold_sequencer #(
             state   <= IDLE;
             phase   <= '0;
             fold    <= '0;
-            count   <= '0;
+            total   <= '0;
             elapsed <= '0;
         end else begin
             state <= state_next;
             phase <= phase_next;
             fold  <= fold_next;
-            count <= count_next;
+            total <= total_next;
             if (state_next == RESET && (state == IDLE || state == DONE))
                 elapsed <= '0;
             else if (state != IDLE && state != DONE)
                 elapsed <= elapsed + 1'b1;
         end
+    end
+
+    // Result register: loaded as a conversion ends, with done, and held until
+    // the next one ends, so that a start held high never clears a result.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            count <= '0;
+        else if (finished)
+            count <= total_next;
     end
 
     // registered controls

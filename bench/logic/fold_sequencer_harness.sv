@@ -78,7 +78,8 @@ module fold_sequencer_harness #(
     mode_t mode = IDLE;
     int    mode_clocks;          // clocks spent in the present RESET or UP
     int    folds_ended;
-    int    expected_count = 0;
+    int    expected_count = 0;   // running down-clock total
+    int    expected_result = 0;  // held on count
     int    elapsed;              // clocks since the start edge
 
     // per conversion as seen on the outputs, read once done is seen
@@ -87,20 +88,23 @@ module fold_sequencer_harness #(
     int    skipped_folds;
     int    conversion_clocks;
     int    conversions_started = 0;
+    int    lowest_held;          // count seen while a conversion runs
+    int    highest_held;
     int    total_skipped_folds = 0;
 
     always @(posedge clk or negedge rst_n) begin
         bit    start_seen, comp_seen, over_range;
         mode_t next;
-        int    previous_count;
+        int    previous_total;
 
         if (rst_n !== 1'b1) begin
-            mode           = IDLE;
-            expected_count = 0;
+            mode            = IDLE;
+            expected_count  = 0;
+            expected_result = 0;
         end else begin
             start_seen     = start;
             comp_seen      = comp;
-            previous_count = count;
+            previous_total = sequencer.total;
             next           = mode;
             elapsed++;
 
@@ -116,6 +120,8 @@ module fold_sequencer_harness #(
                         down_clocks         = 0;
                         skipped_folds       = 0;
                         conversion_clocks   = 0;
+                        lowest_held         = 65536;
+                        highest_held        = -1;
                         conversions_started++;
                     end
                 end
@@ -165,15 +171,18 @@ module fold_sequencer_harness #(
                 next           = DONE;
                 expected_count = 16'hFFFF;
             end
+            if (mode != IDLE && mode != DONE && next == DONE)
+                expected_result = expected_count;
 
             // A fold that ends with comp low has no down-clock, so up must
-            // return at once and the count must stay.
+            // return at once and the total must stay.
             if (mode == UP && next == UP && mode_clocks == 0 && !over_range) begin
                 #1;
                 check(up === 1'b1 && dn === 1'b0,
                       $sformatf("fold %0d skipped DOWN: expected up 1 dn 0 at the next clock, seen up %b dn %b",
                                 folds_ended, up, dn));
-                check_value("count after a fold without a down-clock", previous_count, count);
+                check_value("total after a fold without a down-clock", previous_total,
+                            sequencer.total);
             end else begin
                 #1;
             end
@@ -187,12 +196,17 @@ module fold_sequencer_harness #(
                 down_clocks++;
             if (done === 1'b1 && conversion_clocks == 0)
                 conversion_clocks = elapsed;
+            if (mode != IDLE && mode != DONE) begin
+                lowest_held  = (int'(count) < lowest_held) ? int'(count) : lowest_held;
+                highest_held = (int'(count) > highest_held) ? int'(count) : highest_held;
+            end
 
             check_value("up", mode == UP, up);
             check_value("dn", mode == ALIGN || mode == DOWN, dn);
             check_value("rst", mode == IDLE || mode == RESET || mode == DONE, rst);
             check_value("done", mode == DONE, done);
-            check_value("count", expected_count, count);
+            check_value("total", expected_count, sequencer.total);
+            check_value("count", expected_result, count);
             check(!(up === 1'b1 && dn === 1'b1), "up and dn both high");
             // Icarus 13 gets $isunknown wrong inside larger expressions.
             check((^{up, dn, rst, done, count}) !== 1'bx,

@@ -94,7 +94,7 @@ module fold_sequencer_tb;
               $sformatf("over-range end: expected done %0d clocks after start, seen %0d",
                         OVER_RANGE_CLOCKS, full.conversion_clocks));
 
-        // done and count held until the next start
+        // done held until the next start, count until the next conversion ends
         previous = full.count;
         repeat (HOLD_CLOCKS) begin
             @(negedge full.clk);
@@ -103,9 +103,12 @@ module fold_sequencer_tb;
                             previous, full.done, full.count));
         end
 
-        // the next start clears the over-range count
+        // the next conversion replaces the over-range count as it ends
         full.convert(1.0e-9, result, finished);
         check_count("full after over-range", 64, 256, 1.0e-9, result);
+        check(full.lowest_held == 16'hFFFF,
+              $sformatf("full after over-range: expected 65535 held until done, lowest seen %0d",
+                        full.lowest_held));
     endtask
 
     // ------------------------------------------------------------------------
@@ -116,7 +119,7 @@ module fold_sequencer_tb;
     mode_t stray_modes [4] = '{RESET, ALIGN, UP, DOWN};
 
     task automatic run_short();
-        int  result, reference_count, reference_clocks, previous, done_clocks;
+        int  result, reference_count, reference_clocks, previous, done_clocks, held_clocks;
         bit  finished;
         real current;
 
@@ -165,12 +168,25 @@ module fold_sequencer_tb;
                             short.count, short.conversion_clocks));
         end
 
-        // start held high: each DONE lasts one clock and starts the next
+        // start pulsed: the last result stays on count through the next
+        // conversion and changes only as done rises
+        short.convert(4.0e-9, previous, finished);
+        short.convert(0.5e-9, result, finished);
+        check_count("short, start pulsed", SHORT_FOLDS, SHORT_FOLD_CLOCKS, 0.5e-9, result);
+        check(short.lowest_held == previous && short.highest_held == previous,
+              $sformatf("start pulsed: expected %0d held until done, seen %0d to %0d",
+                        previous, short.lowest_held, short.highest_held));
+
+        // start held high over three conversions: done lasts one clock, and
+        // each result stays on count until the next conversion ends
         @(negedge clk);
         short.model.sensor_current = 1.0e-9;
         short.start = 1'b1;
+        @(negedge clk);
+        short.wait_done(finished);
         for (int conversion = 0; conversion < 3; conversion++) begin
-            short.wait_done(finished);
+            result = short.count;
+            check_count("short, start held high", SHORT_FOLDS, SHORT_FOLD_CLOCKS, 1.0e-9, result);
             done_clocks = 0;
             while (short.done === 1'b1 && done_clocks < 5) begin
                 @(negedge clk);
@@ -178,15 +194,25 @@ module fold_sequencer_tb;
             end
             check(done_clocks == 1,
                   $sformatf("start held high: expected done for 1 clock, seen %0d", done_clocks));
-            check(short.rst === 1'b1 && short.count === 16'd0,
-                  $sformatf("start held high: expected rst 1 count 0 after DONE, seen rst %b count %0d",
-                            short.rst, short.count));
+            check(short.rst === 1'b1 && short.count === result[15:0],
+                  $sformatf("start held high: expected rst 1 count %0d after DONE, seen rst %b count %0d",
+                            result, short.rst, short.count));
+            if (conversion == 2)
+                short.start = 1'b0;
+            held_clocks = 0;
+            while (short.done !== 1'b1 && held_clocks < 2000) begin
+                check(short.count === result[15:0],
+                      $sformatf("start held high: expected count %0d held, seen %0d",
+                                result, short.count));
+                @(negedge clk);
+                held_clocks++;
+            end
+            check(short.done === 1'b1, "start held high: the next conversion did not end");
         end
-        short.start = 1'b0;
-        short.wait_done(finished);
 
-        // asynchronous reset in the middle of a conversion
+        // asynchronous reset in the middle of a conversion clears the result
         @(negedge clk);
+        check(short.count > 0, "reset in a conversion: no result to clear");
         short.model.sensor_current = 3.0e-9;
         short.pulse_start();
         repeat (180) @(negedge clk);
