@@ -28,9 +28,6 @@ xmn_load_n pre_n pre_n vss   vss  sky130_fd_pr__nfet_01v8_lvt w=1   l=4    ad=0.
 xmn_fb_p   pre_p pre_n vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4    ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 0.8 of the load gm: gain near 10, no hysteresis
 xmn_fb_n   pre_n pre_p vss   vss  sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4    ad=0.232 as=0.232 pd=2.18 ps=2.18 $ matched to xmn_fb_p
 
-cw_pre_p   pre_p vss 3f $ wire estimate
-cw_pre_n   pre_n vss 3f $ wire estimate
-
 * ---------------------------------------------------------------------------
 * Clock buffer
 * ---------------------------------------------------------------------------
@@ -61,9 +58,6 @@ xmn_rst2   lat_n clk_d vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 
 xmn_rst3   mid_p clk_d vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only, minimum
 xmn_rst4   mid_n clk_d vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ reset only, minimum
 
-cw_lat_p   lat_p vss 1f $ wire estimate
-cw_lat_n   lat_n vss 1f $ wire estimate
-
 * ---------------------------------------------------------------------------
 * Set-reset latch
 * ---------------------------------------------------------------------------
@@ -90,7 +84,5 @@ xmn_qb2    qbs   q     vss   vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 
 * Output buffer
 xmp_out    out   q_b   vdd   vdd sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58 $ drives a standard cell input
 xmn_out    out   q_b   vss   vss sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives a standard cell input
-
-cw_out     out   vss 2f $ wire estimate
 
 .ends comparator
