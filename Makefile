@@ -35,7 +35,7 @@ $(BUILD)/rtl/fold_sequencer_full.vvp: $(RTL)
 	$(IVERILOG) -g2012 -Wall -s fold_sequencer_cosim -o $@ $(RTL)
 
 # ---------------------------------------------------------------------------
-# Drawn core
+# Drawn blocks
 # ---------------------------------------------------------------------------
 
 MAGIC          ?= magic
@@ -55,9 +55,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
 	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
 
-# Picture for the datasheet; the PNG is committed, the GDS is not.
-layout-picture: $(BUILD)/layout/core.gds
-	$(KLAYOUT_PYTHON) layout/core_png.py $< doc/core_layout.png
+# Pictures for the datasheet; the PNGs are committed, the GDS is not.
+layout-picture: $(BUILD)/layout/core.gds $(BUILD)/layout/comparator.gds
+	$(KLAYOUT_PYTHON) layout/core_png.py $(BUILD)/layout/core.gds doc/core_layout.png
+	$(KLAYOUT_PYTHON) layout/core_png.py $(BUILD)/layout/comparator.gds doc/comparator_layout.png 480
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

@@ -101,14 +101,17 @@ while k < cycles
   let k = k + 1
 end
 
-* Delay, clk falling to out crossing half supply, where out toggles
+* Delay, clk falling to out crossing half supply, where out toggles. The
+* search ends 350 ns after the falling edge, before the sequencer samples
+* comp at the next rising edge, because the drawn latch nodes carry about
+* 40 fF of wiring and take 30 to 100 ns to regenerate.
 let delay = -1
 let k = 1
 while k < cycles
   let before = k - 1
   if overdrive[k] * overdrive[before] < 0
     let n    = floor((0.45e-6 + k * 1e-6) / step)
-    let last = n + 1000
+    let last = n + 4000
     while v(clk)[n] > half
       let n = n + 1
       if n > last

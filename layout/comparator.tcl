@@ -38,63 +38,64 @@ set md {pfet_01v8 2 4 vdd vdd vdd vdd}
 set mt {pfet_01v8 2 4 pbias tail vdd vdd}
 set mb {pfet_01v8 2 4 pbias pbias vdd vdd}
 
-# StrongARM, symmetric about its tail device
+# StrongARM, symmetric about its tail device, with the set and reset
+# inverters at the ends of its rows
 set sd {pfet_01v8 1 0.15 vdd vdd vdd vdd}
 set nd {nfet_01v8 0.5 0.15 vss vss vss vss}
 
-# preamplifier loads, and the bias diode with its copy
+# preamplifier loads next to the pair, and the bias diode with its copy
 set ld {nfet_01v8_lvt 1 4 vss vss vss vss}
 set bd {nfet_01v8 2 4 vss vss vss vss}
 
 set rows [list \
     [list $md $mt $mt $mb $mt $md] \
     [list $pd $pa $pb $pb $pa $pa_ $pb_ $pb_ $pa_ $pd] \
-    [list $sd \
+    [list $ld \
+          {nfet_01v8_lvt 0.8 4 pre_n pre_p vss vss} \
+          {nfet_01v8_lvt 1 4 pre_p pre_p vss vss} \
+          {nfet_01v8_lvt 1 4 pre_n vss pre_n vss} \
+          {nfet_01v8_lvt 0.8 4 pre_p vss pre_n vss} \
+          $ld] \
+    [list {pfet_01v8 1.5 0.15 lat_p set_b vdd vdd} \
+          $sd \
           {pfet_01v8 1 0.15 lat_n lat_p mid_p vdd} \
           {pfet_01v8 0.42 0.15 pre_n mid_p ltail vdd} \
           {pfet_01v8 0.42 2 clk_d ltail vdd vdd} \
           {pfet_01v8 0.42 0.15 pre_p ltail mid_n vdd} \
           {pfet_01v8 1 0.15 lat_p mid_n lat_n vdd} \
-          $sd] \
-    [list {pfet_01v8 1 0.15 clk clk_b vdd vdd} \
-          {pfet_01v8 2 0.15 clk_b clk_d vdd vdd} \
-          {pfet_01v8 1.5 0.15 lat_p set_b vdd vdd} \
-          {pfet_01v8 0.84 0.15 set_b q vdd vdd} \
-          {pfet_01v8 0.84 0.15 q_b q vdd vdd} \
-          {pfet_01v8 0.84 0.15 q q_b vdd vdd} \
-          {pfet_01v8 0.84 0.15 reset_b q_b vdd vdd} \
-          {pfet_01v8 1.5 0.15 lat_n reset_b vdd vdd} \
-          {pfet_01v8 1 0.15 q_b out vdd vdd}] \
-    [list $nd \
+          $sd \
+          {pfet_01v8 1.5 0.15 lat_n vdd reset_b vdd}] \
+    [list {nfet_01v8 0.42 0.15 lat_p set_b vss vss} \
+          $nd \
           {nfet_01v8 0.42 0.15 clk_d mid_p vss vss} \
           {nfet_01v8 0.42 0.15 clk_d lat_p vss vss} \
           {nfet_01v8 0.5 0.15 lat_n lat_p vss vss} \
           {nfet_01v8 0.5 0.15 lat_p vss lat_n vss} \
           {nfet_01v8 0.42 0.15 clk_d vss lat_n vss} \
           {nfet_01v8 0.42 0.15 clk_d vss mid_n vss} \
-          $nd] \
+          $nd \
+          {nfet_01v8 0.42 0.15 lat_n vss reset_b vss}] \
+    [list {pfet_01v8 1 0.15 clk clk_b vdd vdd} \
+          {pfet_01v8 2 0.15 clk_b clk_d vdd vdd} \
+          {pfet_01v8 0.84 0.15 set_b q vdd vdd} \
+          {pfet_01v8 0.84 0.15 q_b q vdd vdd} \
+          {pfet_01v8 0.84 0.15 q q_b vdd vdd} \
+          {pfet_01v8 0.84 0.15 reset_b q_b vdd vdd} \
+          {pfet_01v8 1 0.15 q_b out vdd vdd}] \
     [list {nfet_01v8 0.5 0.15 clk clk_b vss vss} \
           {nfet_01v8 1 0.15 clk_b clk_d vss vss} \
-          {nfet_01v8 0.42 0.15 lat_p set_b vss vss} \
           {nfet_01v8 0.84 0.15 set_b q qs vss} \
           {nfet_01v8 0.84 0.15 q_b qs vss vss} \
           {nfet_01v8 0.84 0.15 q qbs vss vss} \
           {nfet_01v8 0.84 0.15 reset_b q_b qbs vss} \
-          {nfet_01v8 0.42 0.15 lat_n reset_b vss vss} \
           {nfet_01v8 0.5 0.15 q_b out vss vss} \
           $bd \
           {nfet_01v8 2 4 ibias ibias vss vss} \
           {nfet_01v8 2 4 ibias pbias vss vss} \
-          $bd] \
-    [list $ld \
-          {nfet_01v8_lvt 0.8 4 pre_n pre_p vss vss} \
-          {nfet_01v8_lvt 1 4 pre_p pre_p vss vss} \
-          {nfet_01v8_lvt 1 4 pre_n vss pre_n vss} \
-          {nfet_01v8_lvt 0.8 4 pre_p vss pre_n vss} \
-          $ld]]
+          $bd]]
 
 # n-wells: the pair sits in its own well on tail, the rest on vdd
-set wells {{0 0 vdd} {1 1 tail} {2 3 vdd}}
+set wells {{0 0 vdd} {1 1 tail} {3 3 vdd} {5 5 vdd}}
 
 # ---------------------------------------------------------------------------
 # Device generation and row extents
@@ -103,21 +104,30 @@ set wells {{0 0 vdd} {1 1 tail} {2 3 vdd}}
 set row_units {}
 set row_top {}
 set row_bottom {}
+set row_width {}
 for {set r 0} {$r < [llength $rows]} {incr r} {
     set units {}
-    set top -1e9; set bottom 1e9
+    set top -1e9; set bottom 1e9; set width [expr {-$device_gap}]
     foreach unit [lindex $rows $r] {
         lassign $unit model w l
         set entry [transistor $model $w $l]
         lassign [dict get $entry extent] x1 y1 x2 y2
         set top    [expr {max($top, $y2)}]
         set bottom [expr {min($bottom, $y1)}]
+        set width  [expr {$width + ($x2 - $x1) + $device_gap}]
         lappend units $entry
     }
     lappend row_units $units
     lappend row_top $top
     lappend row_bottom $bottom
+    lappend row_width $width
 }
+
+# The two StrongARM rows are centred on one axis, and the others start at
+# its left end, next to the spines.
+set latch_rows {3 4}
+set axis 0.0
+foreach r $latch_rows {set axis [expr {max($axis, [lindex $row_width $r] / 2.0)}]}
 
 # ---------------------------------------------------------------------------
 # Channels: tracks for the gates of the row below and the diffusions and
@@ -142,17 +152,27 @@ for {set r 0} {$r <= $nrows} {incr r} {
     lappend diff_nets [lsort -unique $diffs]
 }
 
-# A vss track goes between the inputs or the preamplifier outputs and any
-# neighbouring signal track, so that the clock and the latch nodes couple to
-# neither side of the pair.
+# The two sides of the comparator are routed alike: each of their tracks and
+# spines has a full-length rail or shield on both sides, also at the edges of
+# a channel, and the two tracks or spines of a pair span the same length. A clock track beside one latch node alone gave the
+# extracted latch an offset of 2 to 5 mV at the input.
+set pairs {inp inn pre_p pre_n mid_p mid_n lat_p lat_n}
+
 proc rail {net} {
     return [expr {$net eq "vss" || $net eq "vdd"}]
 }
 
 proc shielded {net previous} {
-    set quiet {inp inn pre_p pre_n}
+    global pairs
     return [expr {![rail $net] && ![rail $previous] &&
-                  ([lsearch $quiet $net] >= 0 || [lsearch $quiet $previous] >= 0)}]
+                  ([lsearch $pairs $net] >= 0 || [lsearch $pairs $previous] >= 0)}]
+}
+
+proc partner {net} {
+    global pairs
+    set index [lsearch $pairs $net]
+    if {$index < 0} {return $net}
+    return [lindex $pairs [expr {$index ^ 1}]]
 }
 
 set y 0.0
@@ -167,13 +187,14 @@ for {set r 0} {$r <= $nrows} {incr r} {
     set diffs [dict create]
     set gates [dict create]
     set shields {}
-    set previous vss
+    set previous edge
     set y [expr {$y - $channel_gap}]
-    foreach {part net} $order {
+    foreach {part net} [concat $order {none edge}] {
         if {[shielded $net $previous]} {
             lappend shields $y
             set y [expr {$y - $track_pitch}]
         }
+        if {$part eq "none"} {break}
         if {$part eq "diff"} {dict set diffs $net $y} else {dict set gates $net $y}
         set previous $net
         set y [expr {$y - $track_pitch}]
@@ -196,9 +217,12 @@ for {set r 0} {$r <= $nrows} {incr r} {
 # pin: net x y channel kind. Gates rise to the channel above their row;
 # diffusions and rings fall to the channel below.
 set pins {}
+set row_x1 {}
 set row_x2 {}
 for {set r 0} {$r < $nrows} {incr r} {
     set x 0.0
+    if {[lsearch $latch_rows $r] >= 0} {set x [expr {$axis - [lindex $row_width $r] / 2.0}]}
+    lappend row_x1 $x
     set yr [lindex $row_y $r]
     foreach unit [lindex $rows $r] entry [lindex $row_units $r] {
         lassign $unit model w l gate left right ring
@@ -218,9 +242,13 @@ for {set r 0} {$r < $nrows} {incr r} {
 
 foreach well $wells {
     lassign $well first last net
-    set wx2 0.0
-    for {set r $first} {$r <= $last} {incr r} {set wx2 [expr {max($wx2, [lindex $row_x2 $r])}]}
-    rect nwell -0.2 [expr {[lindex $row_y $last] + [lindex $row_bottom $last]}] \
+    set wx1 1e9
+    set wx2 -1e9
+    for {set r $first} {$r <= $last} {incr r} {
+        set wx1 [expr {min($wx1, [lindex $row_x1 $r])}]
+        set wx2 [expr {max($wx2, [lindex $row_x2 $r])}]
+    }
+    rect nwell [expr {$wx1 - 0.2}] [expr {[lindex $row_y $last] + [lindex $row_bottom $last]}] \
         [expr {$wx2 + 0.2}] [expr {[lindex $row_y $first] + [lindex $row_top $first]}]
 }
 
@@ -249,7 +277,21 @@ foreach pin $pins {
     via2_at $px $ty
     set key "$channel $ty"
     if {![dict exists $track_end $key] || [lindex [dict get $track_end $key] 1] < $px} {
-        dict set track_end $key [list $net $px]
+        dict set track_end $key [list $net $px $kind]
+    }
+}
+
+# reach of each track, the same for both nets of a pair
+set reach [dict create]
+dict for {key value} $track_end {
+    lassign $key channel ty
+    lassign $value net px kind
+    if {$kind eq "ring"} {set kind diff}
+    foreach name [list $net [partner $net]] {
+        set side "$channel $kind $name"
+        if {![dict exists $reach $side] || [dict get $reach $side] < $px + 0.3} {
+            dict set reach $side [expr {$px + 0.3}]
+        }
     }
 }
 
@@ -284,19 +326,23 @@ set lowest 1e9
 set highest -1e9
 dict for {key value} $track_end {
     lassign $key channel ty
-    lassign $value net px
+    lassign $value net px kind
+    if {$kind eq "ring"} {set kind diff}
     set sx [dict get $spine_x $net]
-    set x2 [expr {$px + 0.3}]
+    set x1 [expr {min($sx, [dict get $spine_x [partner $net]]) - 0.2}]
+    set x2 [dict get $reach "$channel $kind $net"]
     if {$net eq "vss"} {
-        set sx $left_x
+        set x1 [expr {$left_x - 0.2}]
         set x2 [lindex $channel_x2 $channel]
         foreach shield $shield_x {via2_at $shield $ty}
         via2_at [dict get $spine_x vss] $ty
     } else {
         via2_at $sx $ty
     }
-    rect metal3 [expr {$sx - 0.2}] [expr {$ty - $track_width / 2}] \
-                $x2 [expr {$ty + $track_width / 2}]
+    if {$net eq "vdd"} {
+        set x2 [lindex $channel_x2 $channel]
+    }
+    rect metal3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
     if {![dict exists $spine_low $net] || $ty < [dict get $spine_low $net]} {dict set spine_low $net $ty}
     if {![dict exists $spine_high $net] || $ty > [dict get $spine_high $net]} {dict set spine_high $net $ty}
     set lowest  [expr {min($lowest, $ty)}]
@@ -326,8 +372,9 @@ foreach net $nets {
         set low  [expr {$lowest - 0.5}]
         set high [expr {$highest + 1.5}]
     } else {
-        set low  [expr {[dict get $spine_low $net] - 0.5}]
-        set high [expr {[dict get $spine_high $net] + 1.5}]
+        set other [partner $net]
+        set low  [expr {min([dict get $spine_low $net], [dict get $spine_low $other]) - 0.5}]
+        set high [expr {max([dict get $spine_high $net], [dict get $spine_high $other]) + 1.5}]
     }
     rect metal2 [expr {$sx - $spine_width / 2}] $low [expr {$sx + $spine_width / 2}] $high
     box [grid [expr {$sx - $spine_width / 2}]]um [grid [expr {$high - 1.0}]]um \
