@@ -72,6 +72,11 @@ rcount15 count15 0 1meg
 * Run and figures
 * ---------------------------------------------------------------------------
 
+* ngspice puts gmin across every junction, and the default 1 pS adds about
+* 25 pA to the pass current at tt, a quarter of the pedestal. gmin is set as
+* in the block runs behind the model.
+.option gmin=1e-15
+
 .save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(comp) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 
