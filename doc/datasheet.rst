@@ -21,10 +21,10 @@ folds, so the overshoot of each down-ramp carries into the next fold and only
 the last comparison reaches the count.
 
 The core (integrator, bridge, reset switch, integrating capacitor and vcm
-filter) is drawn and extracted. The potentiostat, reference, comparator and
-drivers are simulated as schematics with junction areas and estimated wire
-loads. Every figure below names its run and says whether it comes from the
-schematic or the extracted core. Full 14-bit conversions, which are too long
+filter) and the comparator are drawn and extracted. The potentiostat,
+reference and drivers are simulated as schematics with junction areas and
+estimated wire loads. Every figure below names its run and says whether it
+comes from the schematic or an extracted layout. Full 14-bit conversions, which are too long
 for transistors, run on a real-number model whose parameters come from block
 runs at the same corner (section 6). The sequencer has its own testbench,
 reset test and trip through the kit's OpenROAD flow (section 7).
@@ -92,10 +92,38 @@ The fold sequencer ``fold_sequencer`` has the following ports.
      - bridge and reset controls
    * - count[15:0]
      - out
-     - down-clock total, held until the next start
+     - result register, the down-clock total of the last finished
+       conversion, held until the next conversion ends
    * - done
      - out
      - high from the end of a conversion to the next start
+
+The sequencer counts into an internal total and copies it into count at the
+rising clock edge that ends a conversion, the same edge at which done rises.
+count then holds through the next conversion until that one ends, so a host
+can read it at any time and always gets a whole result. done marks a new
+result. It falls at the edge that samples start high, which is one clock
+after it rises when start is held high, so a host that holds or ties start
+high takes each result on the rising edge of done. The table gives when
+each output changes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 24
+
+   * - Output
+     - Changes at a rising clk edge
+     - While rst_n is low
+   * - up, dn, rst
+     - as the state changes (section 3), registered
+     - 0, 0, 1
+   * - count[15:0]
+     - only at the edge that ends a conversion, to that conversion's total
+       (65,535 over range)
+     - 0
+   * - done
+     - rises with count, falls when start is sampled high in DONE
+     - 0
 
 3 Operation
 ===========
@@ -221,7 +249,10 @@ The table gives the figures at the three corners. Each comes from
 ``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench
 named (with ``-j 2 --samples N`` for the mismatch rows and ``--at isens=...``
 for the frame). Figures marked extracted simulate the drawn core's extracted
-netlist with the other blocks as schematics. The frames marked schematic core
+netlist with the other blocks as schematics, and were run before the
+comparator was drawn, with its schematic and estimated wire loads. The
+comparator's own figures on its extracted netlist follow the table. The
+frames marked schematic core
 were run before the core was drawn and before the integrator was resized for
 matching. The potentiostat rows are schematic. An empty cell was not run.
 
@@ -420,15 +451,63 @@ mostly shows quantisation. The full conversion on the model at
 ss_0C_1v71 gives a mean code of 8237.6 at 2.5 nA against 8192 for a 5 nA
 reference, which is the reference's own error (4.972 nA).
 
-The frame and zero_frame benches run at ngspice's default gmin of 1 pS,
-which puts about 25 pA of extra current on the pass path at tt_27C_1v80
-(the design note on the short frame of the model and the transistors
-measured the up-ramp at both settings). A trial of
-the frame with gmin at 1e-15, like every block run of the model, gave
-count_zero 2 where the table's run gave 3, and errors of +1.26 and +1.03 LSB
-at ss_0C_1v71 (1 and 4 nA) and +0.08 LSB at ff_70C_1v89 (1 nA), all within
-the limits. The frame benches were left at the default, and the model_frame
-bench runs its own transistor frames at 1e-15.
+The frames of the table ran at ngspice's default gmin of 1 pS, which puts
+about 25 pA of extra current on the pass path at tt_27C_1v80, a quarter of
+the pedestal (the design note on the short frame of the model and the
+transistors measured the up-ramp at both settings). The frame and zero_frame
+benches now run at gmin 1e-15, like every block run of the model and the
+model_frame bench. The design note on the frames' gmin gives the figures
+before and after at tt_27C_1v80.
+
+The comparator's figures on its extracted netlist come from ``signoff run
+signoff/comparator.toml -j 2`` (decisions and delay) and ``signoff sim
+signoff/comparator.toml comparator_tran --corner CORNER`` (all four). The
+testbench applies overdrives of 0.5 to 750 mV of both signs through
+10 kohm, each decided at one falling clock edge, and loads the output with a
+kit inverter. The schematic, now without wire estimates, gives 4.4, 9.3 and
+2.9 ns of delay at the three corners, so the latch's wiring of about 43 fF a
+node makes it ten times slower. A decision still reaches out at least 390 ns
+before the sequencer samples it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 12 12 12 12 10
+
+   * - Figure (comparator_tran, extracted comparator)
+     - Limit
+     - tt_27C_1v80
+     - ss_0C_1v71
+     - ff_70C_1v89
+     - Unit
+   * - Wrong decisions over the vectors
+     - 0 own
+     - 0
+     - 0
+     - 0
+     - count
+   * - Delay, falling clk to out
+     - 250 own
+     - 46.6
+     - 101.2
+     - 28.9
+     - ns
+   * - Largest disturbance of inp (kickback)
+     - reported
+     - 7.9
+     - 6.1
+     - 8.4
+     - mV
+   * - Supply current
+     - reported
+     - 4.53
+     - 4.41
+     - 4.98
+     - uA
+
+A staircase of 0.1 mV steps at the input, run on the same netlist at
+tt_27C_1v80 outside the testbench, put the trip point between +0.2 and
++0.3 mV, which is the offset that the layout adds. It cancels in the count
+like the offset from mismatch.
 
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
@@ -641,7 +720,8 @@ within 0.04 LSB.
 The sequencer ``fold_sequencer`` is checked by its own testbench around the
 model, by a reset test and by the kit's stock OpenROAD flow. The table gives
 the figures of ``signoff sim signoff/sokfoldslope.toml BENCH`` for each
-bench (``make logic`` runs all three in about 3 minutes).
+bench, after the result register was added (``make logic`` runs all three
+in about 3 minutes).
 
 .. list-table::
    :header-rows: 1
@@ -652,7 +732,7 @@ bench (``make logic`` runs all three in about 3 minutes).
      - Value
    * - Failures of the self-checking testbench (logic_bench)
      - 0
-     - 0 of 2,765,691 checks in 44 conversions
+     - 0 of 3,161,420 checks in 47 conversions
    * - Unknown outputs after reset is released (logic_reset)
      - 0
      - 0 over 607 clocks and 4 conversions
@@ -661,21 +741,29 @@ bench (``make logic`` runs all three in about 3 minutes).
      - 0, and 0 antenna violations
    * - Worst slack, slow Liberty ss_100C_1v60 (logic_flow)
      - 0 ns
-     - 1.319 ns hold, 394.07 ns setup
+     - 1.276 ns hold, 394.66 ns setup
    * - Worst slack, fast Liberty ff_n40C_1v95 (logic_flow)
      - 0 ns
-     - 0.249 ns hold, 397.93 ns setup
+     - 0.251 ns hold, 398.18 ns setup
 
 The testbench runs the sequencer on the model's nominal parameters (5 nA,
 100 pA, 2 pF, no noise), so it needs no transistor run. A clock-by-clock
-checker predicts up, dn, rst, done and count from the sequence of section 3
-and compares all five at every clock, and checks that up and dn are never
-both high and that no output is unknown. Directed cases cover counts at six
-currents from 0 to 5 nA with full folds and 26 currents with short folds,
-over-range at 6 nA (done exactly 34,000 clocks after start, count 65,535), a
-fold whose DOWN is skipped, stray starts in RESET, ALIGN, UP and DOWN, start
-held high (one clock of DONE, then the next conversion), reset in mid
-conversion, and done and count held while idle. A count passes when it lies
+checker predicts up, dn, rst, done, count and the internal total from the
+sequence of section 3 and compares all six at every clock, and checks that
+up and dn are never both high and that no output is unknown. Directed cases
+cover counts at six currents from 0 to 5 nA with full folds and 26 currents
+with short folds, over-range at 6 nA (done exactly 34,000 clocks after
+start, count 65,535, held through the next conversion), a fold whose DOWN is
+skipped, stray starts in RESET, ALIGN, UP and DOWN, and done and count held
+while idle. Three cases cover the result register:
+
+* start pulsed: count keeps the previous result through the whole next
+  conversion and changes only as done rises;
+* start held high over three conversions: done lasts exactly one clock, and
+  each result is within its bounds and stays on count until the next
+  conversion ends;
+* reset in mid conversion: count and done go to 0 at once and stay there
+  until the next conversion ends, which counts correctly. A count passes when it lies
 between ideal - 1.5 - p/2 and ideal + 1, with p = (Is + Iped) / Iref,
 because the align phase and the last fold each end within a reference step
 of the threshold and comp is decided half a clock before it is sampled.
@@ -689,7 +777,7 @@ The flow script takes the RTL through synthesis, placement, clock tree and
 routing on sky130hd with a 1 MHz clock and a 5 % derate, repairing the slow
 and fast corners together. The kit has no Liberty at ss_0C_1v71 or
 ff_70C_1v89, so the nearest ones outside them are used. The sequencer
-synthesises to 326 cells (3,143 um2) and places in 4,521 um2 at 52 %
+synthesises to 383 cells (3,881 um2) and places in 5,569 um2 at 51 %
 utilisation. Route violations and slack are read from the final database,
 one corner's Liberty at a time.
 
@@ -714,7 +802,13 @@ applies to a copy, and each must make its row fail.
      - worst Iref 4.672 nA, 5 nA ends over range
    * - DOWN never skipped
      - logic_bench
-     - 151 failures
+     - 585 failures
+   * - Result register cleared at start
+     - logic_bench
+     - 190,084 failures
+   * - Two of the comparator's inn units gated by inp
+     - LVS of the comparator
+     - netlist mismatch
 
 8 Crossings
 ===========
@@ -846,6 +940,28 @@ caught by LVS. The core measures 41,451 um2.
 
 .. image:: core_layout.png
 
+The comparator is drawn in the same way (``layout/comparator.tcl``), in
+seven rows of units that each have their own guard ring. The preamplifier
+pair is split into four units of W 5 / L 1 a side, placed A B B A A B B A
+between two dummies in an n-well of its own tied to tail, so that both
+sides share one centroid. The StrongARM's PMOS row (cross-coupled pair,
+input devices and tail) and NMOS row (cross-coupled pair and the four reset
+devices) are centred on one axis and mirror about it, with a dummy at each
+end and the set and reset inverters beyond them. The preamplifier loads
+mirror in the same way. Every track and spine of inp, inn, pre_p, pre_n,
+mid_p, mid_n, lat_p and lat_n has a rail or a vss shield on both sides, and
+the two of a pair have the same length, because the first drawing without
+them had an offset of 2 to 5 mV (the design note on the drawn comparator's
+offset and delay). Every port is labelled on its metal2 spine, and so are
+the inner nets that the benches probe. ``signoff run
+signoff/comparator.toml -j 2`` ends with SIGNOFF PASS: DRC clean in KLayout
+and Magic, an LVS match, both own rows met on the extracted comparator at
+the three corners, and its planted fault (two units of the inn device gated
+by inp) caught by LVS. The comparator measures 8,049 um2
+(70.2 by 114.7 um).
+
+.. image:: comparator_layout.png
+
 10 Design choices
 =================
 
@@ -894,7 +1010,10 @@ junctions to sum see only the integrator's offset, which keeps the leakage
 into sum at ff_70C_1v89 in the femtoampere range.
 
 The sequencer registers up, dn and rst on the rising edge of the 1 MHz clock,
-and kit inverters and buffers make their complements with matched edges. The
+and kit inverters and buffers make their complements with matched edges. It
+counts into a running total and keeps count in a register of its own, loaded
+as each conversion ends, so that a host that holds start high to convert back
+to back never reads a cleared or partial result. The
 comparator decides on the falling edge, half a clock after the controls
 switch, so the switch transients have settled, and holds the decision until
 the next falling edge, where the sequencer's next rising edge samples it.
@@ -955,3 +1074,6 @@ The circuit has the following limitations.
 * The model's code noise draws every conversion from its own seed, which
   overstates the flicker noise of the reference in one record of 64
   conversions.
+* The drawn comparator's latch nodes carry about 43 fF of wiring, so a
+  decision takes up to 101 ns at ss_0C_1v71 against 9.3 ns on the schematic
+  (section 5).

@@ -34,17 +34,19 @@ through d_cosim.
 ## 2 Results
 
 The table gives the main figures. The core (integrator, bridge, reset
-switch, capacitors and vcm filter) is drawn, and every run below simulates its
-extracted netlist. The potentiostat, reference and comparator are schematics
+switch, capacitors and vcm filter) and the comparator are drawn. Every run
+below simulates the extracted core, and the rows that name the extracted
+comparator simulate it too. The other rows were run before the comparator
+was drawn, with its schematic. The potentiostat and reference are schematics
 with junction areas and estimated wire loads. Figures are at tt_27C_1v80
 unless the row says otherwise, from the run named in its last column. The
 sokfoldslope datasheet, section 5, has all corners.
 
 | Figure | Value | Limit | Source, run |
 |---|---|---|---|
-| Short frame error at 4 nA | +0.70 LSB | ±2 LSB | extracted core, `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9` |
+| Short frame error at 4 nA | -0.84 LSB | ±2 LSB | extracted core and comparator, gmin 1e-15, `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9 -j 2` |
 | Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.26, +0.05; +0.08, +0.34 LSB | ±3 LSB | extracted core, `make test` in CI on a clean clone, same command at each corner |
-| Supply current | 29.5 uA | 60 uA | extracted core, frame as above |
+| Supply current | 29.7 uA | 60 uA | extracted core and comparator, frame as above |
 | Zero-current short frame, 10 mismatch samples | 2 to 4 | 1 or more | extracted core, `make test` in CI (zero_frame) |
 | Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | extracted core, `signoff sim ... noise --corner tt_27C_1v80` |
 | Residual charge and its spread, 5 mismatch samples | at most 0.236 fC, 0.032 fC | 1 fC, 0.1 fC | extracted core, `signoff sim ... charge --corner tt_27C_1v80 -j 2 --samples 5` |
@@ -59,7 +61,8 @@ sokfoldslope datasheet, section 5, has all corners.
 | Conversion time at 5 nA, worst Iref, pedestal and align over corners and mismatch | 33.62 ms | 34 ms | model, same run |
 | Short frame codes, model against transistors | 1 LSB | 1 LSB | model and extracted core, `signoff sim ... model_frame --corner tt_27C_1v80` |
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, `make logic` |
-| Route violations, worst slack at slow and fast Liberty | 0, 1.319 ns, 0.249 ns | 0, 0 ns, 0 ns | stock OpenROAD flow, `make logic` |
+| Route violations, worst slack at slow and fast Liberty | 0, 1.276 ns, 0.251 ns | 0, 0 ns, 0 ns | stock OpenROAD flow, `signoff sim ... logic_flow -j 1` |
+| Comparator wrong decisions, delay, worst corner | 0, 101.2 ns | 0, 250 ns (own rows) | extracted comparator, `signoff run signoff/comparator.toml -j 2` |
 
 Every row of the specification is met, and `signoff/pending` is empty. The
 datasheet gives the figures at every corner, the model's parameters and
@@ -74,7 +77,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (5 to 11 minutes) |
-| `make test` | builds the drawn core, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | builds the drawn core and comparator, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
@@ -92,7 +95,7 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: potentiostat, reference, bridge, integrator, core, comparator, and the analog top `sokfoldslope` |
-| `layout/` | Magic Tcl script of the drawn core (`make layout`), and the script of its picture |
+| `layout/` | Magic Tcl scripts of the drawn core and comparator (`make layout`), their shared helpers, and the script of their pictures |
 | `rtl/` | `fold_sequencer` and its d_cosim wrapper |
 | `model/` | real-number model of the analog path and its conversion testbench |
 | `flow/` | the sequencer's design for the stock OpenROAD flow |
