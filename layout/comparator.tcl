@@ -152,10 +152,11 @@ for {set r 0} {$r <= $nrows} {incr r} {
     lappend diff_nets [lsort -unique $diffs]
 }
 
-# The two sides of the comparator are routed alike: each of their tracks and
-# spines has a full-length rail or shield on both sides, also at the edges of
-# a channel, and the two tracks or spines of a pair span the same length. A clock track beside one latch node alone gave the
-# extracted latch an offset of 2 to 5 mV at the input.
+# Both sides of the comparator are routed alike, because a clock track
+# beside one latch node alone gave the extracted latch an offset of 2 to 5 mV
+# at the input. Every track and spine of a pair net has a full-length rail or
+# vss shield on both sides, also at the edges of a channel, and the two nets
+# of a pair get tracks and spines of the same length.
 set pairs {inp inn pre_p pre_n mid_p mid_n lat_p lat_n}
 
 proc rail {net} {
