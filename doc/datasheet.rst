@@ -24,10 +24,11 @@ The core (integrator, bridge, reset switch, integrating capacitor and vcm
 filter) and the comparator are drawn and extracted. The potentiostat,
 reference and drivers are simulated as schematics with junction areas and
 estimated wire loads. Every figure below names its run and says whether it
-comes from the schematic or an extracted layout. Full 14-bit conversions, which are too long
-for transistors, run on a real-number model whose parameters come from block
-runs at the same corner (section 6). The sequencer has its own testbench,
-reset test and trip through the kit's OpenROAD flow (section 7).
+comes from the schematic or an extracted layout. Full 14-bit conversions,
+which are too long for transistors, run on a real-number model whose
+parameters come from block runs at the same corner (section 6). The sequencer
+has its own testbench, reset test and trip through the kit's OpenROAD flow
+(section 7).
 
 2 Pins
 ======
@@ -245,16 +246,15 @@ mirror.
 5 Characteristics
 =================
 
-The table gives the figures at the three corners. Each comes from
-``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench
-named (with ``-j 2 --samples N`` for the mismatch rows and ``--at isens=...``
-for the frame). Figures marked extracted simulate the drawn core's extracted
-netlist with the other blocks as schematics, and were run before the
-comparator was drawn, with its schematic and estimated wire loads. The
-comparator's own figures on its extracted netlist follow the table. The
-frames marked schematic core
-were run before the core was drawn and before the integrator was resized for
-matching. The potentiostat rows are schematic. An empty cell was not run.
+The table gives the figures at the three corners. Each comes from ``signoff
+sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench named (with
+``-j 2 --samples N`` for the mismatch rows and ``--at isens=...`` for the
+frame). Figures marked extracted simulate the drawn core's extracted netlist
+with the other blocks as schematics, and were run before the comparator was
+drawn, with its schematic and estimated wire loads. The comparator's own
+figures on its extracted netlist follow the table. The frames marked schematic
+core were run before the core was drawn and before the integrator was resized
+for matching. The potentiostat rows are schematic. An empty cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -462,12 +462,12 @@ before and after at tt_27C_1v80.
 The comparator's figures on its extracted netlist come from ``signoff run
 signoff/comparator.toml -j 2`` (decisions and delay) and ``signoff sim
 signoff/comparator.toml comparator_tran --corner CORNER`` (all four). The
-testbench applies overdrives of 0.5 to 750 mV of both signs through
-10 kohm, each decided at one falling clock edge, and loads the output with a
-kit inverter. The schematic, now without wire estimates, gives 4.4, 9.3 and
-2.9 ns of delay at the three corners, so the latch's wiring of about 43 fF a
-node makes it ten times slower. A decision still reaches out at least 390 ns
-before the sequencer samples it.
+testbench applies overdrives of 0.5 to 750 mV of both signs through 10 kohm,
+each decided at one falling clock edge, and loads the output with a kit
+inverter. The schematic, now without wire estimates, gives 4.4, 9.3 and 2.9 ns
+of delay at the three corners, so the latch's wiring of about 43 fF a node
+makes it ten times slower. A decision still reaches out at least 390 ns before
+the sequencer samples it.
 
 .. list-table::
    :header-rows: 1
@@ -505,9 +505,9 @@ before the sequencer samples it.
      - uA
 
 A staircase of 0.1 mV steps at the input, run on the same netlist at
-tt_27C_1v80 outside the testbench, put the trip point between +0.2 and
-+0.3 mV, which is the offset that the layout adds. It cancels in the count
-like the offset from mismatch.
+tt_27C_1v80 outside the testbench, put the trip point between +0.2 and +0.3
+mV, which is the offset that the layout adds. It cancels in the count like the
+offset from mismatch.
 
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
