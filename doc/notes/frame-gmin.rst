@@ -18,9 +18,8 @@ datasheet's table, at the default gmin. After are ``signoff sim
 signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9 -j 2``
 and ``signoff sim signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80
 -j 2`` (10 mismatch samples), on a shared machine. Every run simulated the
-extracted core. The first frame and zero_frame after the change used the
-comparator's schematic with its wire estimates (zero_frame) or its first
-drawing (frame), and the last frame the comparator as now drawn.
+extracted core. The first frame after the change simulated the first
+drawing of the comparator, and the last one the comparator as now drawn.
 
 .. list-table::
    :header-rows: 1
@@ -64,7 +63,8 @@ count plus the final residue (vint - vth, at about 2.4 mV an LSB) gives a
 code of 101.85 and 101.82 LSB of charge in the two runs, so the difference
 is only where the last decision fell.
 
-The zero frame over 10 mismatch samples counted 2 to 4 before and 2 to 3
-after (3, 3, 3, 2, 2, 2, 2, 3, 2, 2), with the comparator's schematic, and
-took 23 minutes for the 10 samples. pedestal_count still holds with a
-margin of one count.
+The zero frame over 10 mismatch samples counted 2 to 4 before. After the
+change it counted 2 to 3 (four samples of 3) with the comparator's
+schematic, in 23 minutes for the 10 samples, and again 2 to 3 (four samples
+of 3) with the comparator as now drawn, in 26 minutes. pedestal_count still
+holds with a margin of one count.

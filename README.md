@@ -47,7 +47,7 @@ sokfoldslope datasheet, section 5, has all corners.
 | Short frame error at 4 nA | -0.84 LSB | ±2 LSB | extracted core and comparator, gmin 1e-15, `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9 -j 2` |
 | Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.26, +0.05; +0.08, +0.34 LSB | ±3 LSB | extracted core, `make test` in CI on a clean clone, same command at each corner |
 | Supply current | 29.7 uA | 60 uA | extracted core and comparator, frame as above |
-| Zero-current short frame, 10 mismatch samples | 2 to 4 | 1 or more | extracted core, `make test` in CI (zero_frame) |
+| Zero-current short frame, 10 mismatch samples | 2 to 3 | 1 or more | extracted core and comparator, gmin 1e-15, `signoff sim ... zero_frame --corner tt_27C_1v80 -j 2` |
 | Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | extracted core, `signoff sim ... noise --corner tt_27C_1v80` |
 | Residual charge and its spread, 5 mismatch samples | at most 0.236 fC, 0.032 fC | 1 fC, 0.1 fC | extracted core, `signoff sim ... charge --corner tt_27C_1v80 -j 2 --samples 5` |
 | Integrator OTA gain, phase margin at ss_0C_1v71 | 72.6 dB, 70.7 deg | 60 dB, 60 deg | extracted core, `signoff sim ... integrator_ac --corner ss_0C_1v71` |
