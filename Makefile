@@ -42,7 +42,7 @@ MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-LAYOUTS := core reference
+LAYOUTS := core reference comparator
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
@@ -56,10 +56,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
 	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
 
 # Pictures for the datasheet; the PNGs are committed, the GDS is not.
+# The comparator is tall and narrow, so its picture is drawn narrower.
+PICTURE_WIDTH_comparator := 480
+
 layout-picture: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
-	for name in $(LAYOUTS); do \
-	    $(KLAYOUT_PYTHON) layout/layout_png.py $(BUILD)/layout/$$name.gds doc/$${name}_layout.png || exit 1; \
-	done
+	$(foreach name,$(LAYOUTS),$(KLAYOUT_PYTHON) layout/layout_png.py \
+	    $(BUILD)/layout/$(name).gds doc/$(name)_layout.png $(PICTURE_WIDTH_$(name)) &&) true
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off
