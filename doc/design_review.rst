@@ -315,3 +315,38 @@ stands and the test or run that covers it.
        5 nA conversion of 33.08 ms and a largest 5 nA code of 16,143.
      - model_conversion_time, model_code_5na, reference_top_of_range, and
        the planted fault of an extra unit in the reference's output stack
+   * - R24
+     - The result lasted one clock when start was held high. At the edge
+       after DONE, start moved the sequencer to RESET and cleared count, and
+       done fell, so a host that held start until it saw done, or tied start
+       high to convert back to back, lost the count.
+     - moderate
+     - The sequencer counts into an internal total and loads count, a
+       result register, at the edge that ends each conversion, when done
+       rises. count holds until the next conversion ends. The ports, the
+       meaning of done and the d_cosim port order are unchanged.
+     - logic_bench (start held high over three conversions, start pulsed,
+       reset in mid conversion, count checked every clock), logic_reset,
+       logic_flow, and the planted fault count_cleared_at_start
+   * - R25
+     - frame and zero_frame kept ngspice's default gmin of 1 pS, which puts
+       about 25 pA on the pass path at tt_27C_1v80, a quarter of the
+       pedestal. pedestal_count and the short frames saw a pedestal that the
+       circuit does not have.
+     - moderate
+     - The frame circuit that both benches share sets gmin to 1e-15, like
+       every block run of the model. The frames and N0 are reported again
+       in the datasheet from the run of ``make test``.
+     - pedestal_count, short_frame_typical, short_frame
+   * - R26
+     - ``make sim`` on a clean clone printed 33,167 lines before the first
+       frame line, nearly all of them Magic's log of the core, with a
+       message that an unnamed cell could not be written.
+     - minor
+     - Every block is drawn from one helper file into its own build folder.
+       Magic's log goes to build/layout/NAME.log, the terminal gets one line
+       a block, the log is shown only on failure, and the unnamed cell is
+       deleted before the GDS is written. The frame bench stops at once
+       with a plain message when the sequencer's image is missing.
+     - ``make sim`` and ``make layout`` on a clean clone, the frame bench's
+       unit tests
