@@ -15,8 +15,10 @@ A second reading of the plan found four more cases (S1 to S4), each checked
 against the first circuit by the shortest simulation that could show it. A
 review of the first circuit's netlists, benches and CI run found ten more
 (R12 to R21). R18 to R21 came from reading alone, and the runs named in
-their rows confirmed each of them. No
-limit of the specification was eased to resolve any of them.
+their rows confirmed each of them. A review of the signed-off circuit, by
+reading and by runs outside CI with a stepped supply, 30 mismatch samples and
+a held start, found five more (R22 to R26). No limit of the specification was
+eased to resolve any of them.
 
 2 Findings
 ==========
