@@ -77,6 +77,10 @@ rcount15 count15 0 1meg
 * in the block runs behind the model.
 .option gmin=1e-15
 
+* KLU ran a zero frame on the extracted blocks at tt_27C_1v80 in 375 s
+* against 454 s with Sparse, with the same count and the residue within 1 uV.
+.option klu
+
 .save v(we) v(vdd) v(vdd_source) v(clk) v(up) v(dn) v(rst) v(comp) v(done) v(xdut.vint) v(xdut.vth) v(xdut.vcm) i(vsupply)
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11) v(count12) v(count13) v(count14) v(count15)
 

@@ -30,14 +30,9 @@ def model_counts(folder, parameters):
     return dict(zip(CURRENTS, counts)), dict(zip(CURRENTS, residues))
 
 
-# The block runs behind the model's parameters set gmin to 1e-15, and the
-# default 1 pS across every junction adds about 25 pA to the pass current at
-# tt_27C_1v80, so the transistor frames get the same gmin through their header.
 def transistor_counts(folder, header, netlist):
     folder.mkdir(parents=True, exist_ok=True)
-    tight = folder / "header.spice"
-    tight.write_text(pathlib.Path(header).read_text() + "\n.option gmin=1e-15\n")
-    runs = run_frames(pathlib.Path.cwd(), folder, str(tight), netlist, CURRENTS)
+    runs = run_frames(pathlib.Path.cwd(), folder, header, netlist, CURRENTS)
     counts = {name: check_count(run["count"]) for name, run in runs.items()}
     residues = {name: run["residue_mv"] for name, run in runs.items()}
     return counts, residues, runs["4na"]["iref_na"] * 1e-9
