@@ -254,15 +254,16 @@ mirror.
 5 Characteristics
 =================
 
-The table gives the figures at the three corners. Each comes from ``signoff
-sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the bench named (with
-``-j 2 --samples N`` for the mismatch rows and ``--at isens=...`` for the
-frame). Figures marked extracted simulate the drawn core's extracted netlist
-with the other blocks as schematics, and were run before the comparator was
-drawn, with its schematic and estimated wire loads. The comparator's own
-figures on its extracted netlist follow the table. The frames marked schematic
-core were run before the core was drawn and before the integrator was resized
-for matching. The potentiostat rows are schematic. An empty cell was not run.
+The table gives the figures at the three corners. Rows marked CI come from
+the run of ``make test`` on a clean clone described below the table, which
+simulates the extracted core, reference and comparator. The other rows come
+from ``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the
+bench named (with ``-j 2 --samples N`` for the mismatch rows). Of those,
+rows marked extracted simulate the drawn core's extracted netlist with the
+reference and comparator as schematics, because they were run before those
+two blocks were drawn, and the reference rows name their own run. The
+potentiostat rows are schematic and were run after its supply repair. An
+empty cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -274,107 +275,77 @@ for matching. The potentiostat rows are schematic. An empty cell was not run.
      - ss_0C_1v71
      - ff_70C_1v89
      - Unit
-   * - Short frame error at 1 nA (frame, schematic core)
+   * - Short frame error at 1 nA (frame, CI)
      - ±2 typical, ±3
-     - +0.68
-     - +0.26
-     - +0.08
+     - -0.00
+     - +0.65
+     - +1.39
      - LSB
-   * - Short frame error at 4 nA (frame, schematic core)
+   * - Short frame error at 4 nA (frame, CI)
      - ±2 typical, ±3
-     - +0.70
-     - +0.05
-     - +0.34
+     - -0.02
+     - +0.61
+     - +1.56
      - LSB
-   * - Short frame error at 1 nA (frame, extracted core, CI)
-     - ±2 typical, ±3
-     - +0.68
-     - +0.26
-     - +0.08
-     - LSB
-   * - Short frame error at 4 nA (frame, extracted core, CI)
-     - ±2 typical, ±3
-     - +0.70
-     - +0.05
-     - +0.34
-     - LSB
-   * - Short frame error at 1 nA and 4 nA (frame, extracted core and reference)
-     - ±2 typical, ±3
-     - +0.01, +0.03
-     - 4 nA: -0.34
-     - 4 nA: -0.38
-     - LSB
-   * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, extracted core and reference)
+   * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, CI)
      - reported
      - -0.06, -0.06
-     - 4 nA: +0.98
-     - 4 nA: -2.14
+     - +4.10, +2.02
+     - +4.10, -0.06
      - %
-   * - Supply current (frame, extracted core and reference)
-     - 60 typical
-     - 29.5
-     - 28.9
-     - 30.6
-     - uA
-   * - Supply current (frame, extracted core, CI)
-     - 60 typical
-     - 29.5
-     - 28.7
-     - 30.6
-     - uA
-   * - Gain error before calibration, 1 nA and 4 nA (frame, extracted core, CI)
+   * - Iref in the frame (frame, CI)
      - reported
-     - +1.56, -0.39
-     - +1.56, +0.59
-     - -2.34, -2.34
-     - %
+     - 5.332
+     - 5.257
+     - 5.422
+     - nA
+   * - Supply current (frame, CI)
+     - 60 typical
+     - 30.0
+     - 29.3
+     - 31.2
+     - uA
    * - Gain error before calibration, full conversion at 2.5 nA (model, extracted reference)
      - reported
      -
      - +1.39
      -
      - %
-   * - N0, 10 mismatch samples (zero_frame, extracted core, CI)
+   * - N0, 10 mismatch samples (zero_frame, CI)
      - 1 or more
-     - 2 to 4
+     - 2 to 3
      -
      -
      - count
-   * - Supply current (frame, schematic core)
-     - 60 typical
-     - 29.6
-     - 28.8
-     - 30.7
-     - uA
-   * - Threshold noise, 30 Hz to 1 MHz (noise, extracted)
+   * - Threshold noise, 30 Hz to 1 MHz (noise, CI)
      - 0.6
      - 0.168
      - 0.154
-     - 0.193
+     - 0.194
      - mV rms
-   * - Residual charge, nominal (charge, extracted)
+   * - Residual charge, nominal (charge, CI)
      - 1
      - 0.120
-     - 0.098
-     - 0.139
+     - 0.101
+     - 0.138
      - fC
-   * - Residual charge spread, nominal (charge, extracted)
+   * - Residual charge spread, nominal (charge, CI)
      - 0.1
-     - 0.019
-     - 0.027
+     - 0.023
      - 0.031
+     - 0.045
      - fC
-   * - Residual charge, worst of 5 samples (charge, extracted)
+   * - Residual charge, worst of 5 samples (charge, CI)
      - 1
-     - 0.236
-     - 0.281
-     - 0.240
+     - 0.294
+     - 0.323
+     - 0.295
      - fC
-   * - Residual charge spread, worst of 5 samples (charge, extracted)
+   * - Residual charge spread, worst of 5 samples (charge, CI)
      - 0.1
-     - 0.032
-     - 0.057
-     - 0.040
+     - 0.056
+     - 0.086
+     - 0.077
      - fC
    * - Integrator OTA gain (integrator_ac, extracted)
      - 60 at ss
@@ -388,41 +359,41 @@ for matching. The potentiostat rows are schematic. An empty cell was not run.
      - 70.7
      - 67.2
      - deg
-   * - OTA gain at vth and vth + 0.75 V, worse (integrator_ac, extracted)
+   * - OTA gain at vth and vth + 0.75 V, worse (integrator_ac, CI)
      - 60 own
-     - 70.6
+     - 70.5
      - 68.3
      - 72.0
      - dB
-   * - Integrator loop phase margin (integrator_loop, extracted)
+   * - Integrator loop phase margin (integrator_loop, CI)
      - 45
-     - 57.1
-     - 59.0
-     - 55.3
+     - 57.4
+     - 59.2
+     - 55.6
      - deg
-   * - Leakage into sum, nominal (leakage, extracted)
+   * - Leakage into sum, nominal (leakage, CI)
      - 100 at ff
      -
      -
      - 1.4
      - fA
-   * - Leakage into sum, worst of 10 samples (leakage, extracted)
+   * - Leakage into sum, worst of 10 samples (leakage, CI)
      - 100 at ff
      -
      -
-     - 62.0
+     - 37.1
      - fA
-   * - Potentiostat phase margin, worst case (potentiostat_ac)
+   * - Potentiostat phase margin, worst case (potentiostat_ac, CI)
      - 45
      - 104.4
-     - 103.5
+     - 102.8
      - 106.7
      - deg
-   * - Largest abs(WE - Vpol), 0.1 to 5 nA (potentiostat_dc)
+   * - Largest abs(WE - Vpol), 0.1 to 5 nA (potentiostat_dc, CI)
      - 50 own
-     - 19.9
-     - 16.5
-     - 25.6
+     - 19.7
+     - 16.2
+     - 25.5
      - mV
    * - Vpol error at 2.5 nA, mean ± 3 sigma of 20 samples (potentiostat_dc)
      - reported
@@ -430,17 +401,17 @@ for matching. The potentiostat rows are schematic. An empty cell was not run.
      - -3.19 to -2.55
      - -1.63 to -1.08
      - mV
-   * - Pass current gds/Id near Vds 0.2 V (potentiostat_dc)
+   * - Pass current gds/Id near Vds 0.2 V (potentiostat_dc, CI)
      - 0.002 own
-     - 0.00018
      - 0.00029
-     - 0.00014
+     - 0.00039
+     - 0.00012
      - /V
-   * - Pedestal current (potentiostat_dc)
+   * - Pedestal current (potentiostat_dc, CI)
      - 50 own, minimum
-     - 102.6
-     - 98.9
-     - 113.9
+     - 103.5
+     - 99.8
+     - 115.1
      - pA
    * - Iref, nominal devices (reference_dc, extracted reference)
      - reported
@@ -488,28 +459,25 @@ for matching. The potentiostat rows are schematic. An empty cell was not run.
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
 and its error is taken against 128 Is / Iref with the Iref measured in the
 same run. Rows marked CI come from the run of ``make test`` by the
-continuous-integration script on a clean clone (16 min 16 s on eight cores),
-whose report is build/signoff/sokfoldslope/spec/table.md. That run simulated
-the extracted core in every bench that instantiates it, which the netlist in
-each run folder (cells.spice) shows, although the sign-off command's table
-labels every row as met on the schematic. With the schematic core, before
-the core was drawn, 10 mismatch samples at ff_70C_1v89 counted 3 to 4.
+continuous-integration script on a clean clone of commit 534807d (41 min on
+eight cores), whose report is build/signoff/sokfoldslope/spec/table.md. That
+run simulated the extracted core, reference and comparator in every bench
+that instantiates them, which the netlist in each run folder (cells.spice)
+shows, although the sign-off command's table labels every row as met on the
+schematic because the potentiostat is still a schematic.
 
 The gain error is the code against Is x K / 5.33 nA, the nominal Iref at
-tt_27C_1v80, before any calibration of Iref. The frame rows above took it
-against 5 nA with the earlier reference. On the short frame one count is
+tt_27C_1v80, before any calibration of Iref. On the short frame one count is
 3.9 % of the 1 nA code, so that row mostly shows quantisation. The full
 conversion on the model at ss_0C_1v71 gives a mean code of 7791.6 at 2.5 nA
 against 7684.7 for the nominal reference, which is the reference's own
 shift at that corner (5.257 nA).
 
-The frames of the table ran at ngspice's default gmin of 1 pS, which puts
-about 25 pA of extra current on the pass path at tt_27C_1v80, a quarter of
-the pedestal (the design note on the short frame of the model and the
-transistors measured the up-ramp at both settings). The frame and zero_frame
-benches now run at gmin 1e-15, like every block run of the model and the
-model_frame bench. The design note on the frames' gmin gives the figures
-before and after at tt_27C_1v80.
+The frame and zero_frame benches run at gmin 1e-15, like every block run of
+the model, because ngspice's default of 1 pS puts about 25 pA of extra
+current on the pass path at tt_27C_1v80, a quarter of the pedestal. The
+design note on the frames' gmin gives the figures before and after at
+tt_27C_1v80.
 
 The comparator's figures on its extracted netlist come from ``signoff run
 signoff/comparator.toml -j 2`` (decisions and delay) and ``signoff sim
@@ -704,11 +672,12 @@ table gives the parameters at ss_0C_1v71 and the run that gives each.
      - 0.56 Hz
      - .ac of sensor current to isns
 
-The table gives the model's figures. Each comes from ``signoff sim
-signoff/sokfoldslope.toml model --corner ss_0C_1v71 -j 2`` (about 7 minutes
-on two cores) with the extracted core and reference, or from ``signoff sim
-signoff/sokfoldslope.toml model_frame --corner tt_27C_1v80`` (6 minutes) with
-the earlier schematic reference. CI repeats both with the same seeds.
+The parameter table above comes from ``signoff sim signoff/sokfoldslope.toml
+model --corner ss_0C_1v71 -j 2`` with the extracted core and reference, the
+comparator's schematic and the potentiostat before its supply repair. The
+table below gives the model's figures from the CI run of section 5, with the
+extracted core, reference and comparator and the repaired potentiostat (model
+at ss_0C_1v71, model_frame at tt_27C_1v80, both with fixed seeds).
 
 .. list-table::
    :header-rows: 1
@@ -724,7 +693,7 @@ the earlier schematic reference. CI repeats both with the same seeds.
      - LSB
    * - Code noise at 2.5 nA, 64 conversions (model)
      - 1.2 (0.9 stretch)
-     - 0.809
+     - 0.881
      - LSB rms
    * - Conversion time at 5 nA, worst case (model)
      - 34
@@ -732,7 +701,7 @@ the earlier schematic reference. CI repeats both with the same seeds.
      - ms
    * - Largest code at 5 nA, worst case (model)
      - 16,383 own
-     - 16,143
+     - 16,144
      - LSB
    * - Reference margin at that case (model)
      - reported
@@ -759,7 +728,7 @@ The floor that shot noise and quantisation set can be computed by hand at
 ss_0C_1v71. The pass current of 2.605 nA over the up-time of 16.384 ms gives
 sqrt(q I T) = 2.62 fC, which is 0.497 LSB of 5.257 fC. A shot-limited reference
 over the down-time of 8.12 ms gives the same 0.497 LSB, and quantisation gives
-0.289 LSB. Together they make 0.76 LSB rms, so the model's 0.809 LSB sits 6 %
+0.289 LSB. Together they make 0.76 LSB rms, so the model's 0.881 LSB sits 16 %
 above that floor. The bench also runs each source alone, with the 64 inputs
 spread over one LSB, so that each figure holds that source and the
 quantisation. Taking the quantisation out by hand gives the table below.
@@ -772,27 +741,29 @@ quantisation. Taking the quantisation out by hand gives the table below.
      - Printed
      - Without quantisation
    * - Reference current, white and flicker
-     - 0.491
-     - 0.396
+     - 0.468
+     - 0.366
    * - isns (pass device channel noise and OTA_P)
-     - 0.607
-     - 0.533
+     - 0.678
+     - 0.612
    * - Threshold noise
-     - 0.438
-     - 0.327
+     - 0.404
+     - 0.281
    * - Sensor shot noise through the loop's low-pass
-     - 0.309
-     - 0.104
+     - 0.303
+     - 0.086
    * - Quantisation (no noise)
      - 0.291
      -
 
-isns dominates. The reference's share fell from 0.596 LSB with the earlier
-W 1 / L 8 mirror units to 0.396 LSB with the W 2 / L 16 units, whose fourfold
+isns dominates, and its share rose from 0.533 to 0.612 LSB with the
+potentiostat's supply repair, whose replica feed adds the noise of the ibias
+node to vq. The reference's share fell from 0.596 LSB with the earlier
+W 1 / L 8 mirror units to 0.366 LSB with the W 2 / L 16 units, whose fourfold
 area lowers the flicker noise below 10 Hz. Its white noise is 0.31 of the
 shot noise of Iref in power, because the mirror runs in strong inversion.
-The threshold share rose from 0.045 to 0.327 LSB with the 5.26 nA reference.
-In the threshold-only run 10 of the 64 counts differ by one or two from the
+The threshold share rose from 0.045 to 0.281 LSB with the 5.26 nA reference.
+In the threshold-only run of the earlier model run 10 of the 64 counts differ by one or two from the
 run without noise, so some decision flips are not carried into the next
 fold. That was not traced further. Because every conversion draws its own
 seed, each sees an independent sample of the flicker below 1 Hz, whereas 64
@@ -859,7 +830,8 @@ The worst case therefore takes the following values.
      - ss_0C_1v71, nominal devices (capacitor high)
 
 At ss_0C_1v71 the 5 nA conversion takes 33,077 clocks and counts 16,544, and
-the conversion at zero counts 401, so the largest code at 5 nA is 16,143. The
+the conversion at zero counts 400 in the CI run, so the largest code at 5 nA
+is 16,144 (16,143 in the earlier run with the comparator's schematic). The
 reference could fall a further 5.2 % before the conversion reached 34,000
 clocks, and 1.5 % before the code passed 16,383. A conversion that ends over
 range, with count 65,535, gives neither figure, so both rows fail rather than
@@ -892,14 +864,13 @@ would miss it (``signoff sim signoff/sokfoldslope.toml model --corner
 ss_0C_1v71 -j 2`` on a copy with the patch applied and the layout rebuilt).
 
 The model's short frame (2 folds of 64 clocks, noise off) on parameters from
-block runs at tt_27C_1v80 gave counts of 3, 28 and 104 at 0, 1 and 4 nA. The
-whole circuit on transistors, run in the same bench with gmin at 1e-15 like
-the block runs, gave 2, 28 and 104. The codes are 25 and 101 against 26 and
-102, so the agreement is 1 LSB. The two differ in the zero frame only. There
-the transistors' first down decision of fold 1 sees vint 0.055 mV above vth
-and the model's sees it 0.003 mV below, so the model takes one down-clock
-fewer. The count plus the final residue of the 1 and 4 nA frames agrees
-within 0.04 LSB.
+block runs at tt_27C_1v80 gave counts of 2, 27 and 99 at 0, 1 and 4 nA in the
+CI run. The whole circuit on transistors, run in the same bench, gave 3, 27
+and 99. The codes are 25 and 97 against 24 and 96, so the agreement is
+1 LSB. The two differ in the zero frame only, where the model ends with a
+residue of -0.43 mV and the transistors with -2.89 mV, so the model takes one
+down-clock fewer. The final residues of the 1 and 4 nA frames agree within
+0.09 mV, which is 0.04 LSB.
 
 7 Logic
 =======
@@ -950,7 +921,9 @@ while idle. Three cases cover the result register:
   each result is within its bounds and stays on count until the next
   conversion ends;
 * reset in mid conversion: count and done go to 0 at once and stay there
-  until the next conversion ends, which counts correctly. A count passes when it lies
+  until the next conversion ends, which counts correctly.
+
+A count passes when it lies
 between ideal - 1.5 - p/2 and ideal + 1, with p = (Is + Iped) / Iref,
 because the align phase and the last fold each end within a reference step
 of the threshold and comp is decided half a clock before it is sampled.
@@ -1315,7 +1288,7 @@ The circuit has the following limitations.
 * The host waits of section 4 are long, because OTA_P has a DC gain near 3.5.
 * The leakage into sum follows the integrator's offset at about 22 fA/mV on
   the extracted core, so an offset above about 4 mV at ff_70C_1v89 would
-  reach the limit. Ten samples reached 62 fA.
+  reach the limit. Ten samples reached 37.1 fA in the CI run of section 5.
 * The whole-circuit frame was not run at the crossings of section 8.
 * A short frame whose decision lies within about 0.1 mV of the threshold can
   differ by one count between the model and the transistors, which is the
@@ -1325,4 +1298,7 @@ The circuit has the following limitations.
   conversions.
 * The drawn comparator's latch nodes carry about 43 fF of wiring, so a
   decision takes up to 101 ns at ss_0C_1v71 against 9.3 ns on the schematic
-  (section 5).
+  (section 5). It also makes every transistor frame slower to simulate than
+  the extracted reference does.
+* The two buffer cascodes of the potentiostat sit in isolated p-wells tied to
+  their sources, which its layout will have to draw in deep n-well.

@@ -178,7 +178,7 @@ stands and the test or run that covers it.
      - The gain resistor returns OTA_P's output to vr, the gate level of
        fifty replicas of the pass stack at about 2 nA each, driven by a
        unity-gain buffer of 12 to 14 kohm against the 74 kohm resistor. On
-       the schematic |WE - Vpol| is at most 30.6 mV over 0.1 to 5 nA at every
+       the schematic abs(WE - Vpol) is at most 30.6 mV over 0.1 to 5 nA at every
        corner, the phase margin is at least 103.5 deg, and vdd reaches isns
        at 4.5 to 6.1 pA/mV at 10 Hz.
      - we_error, potentiostat_stability, short_frame at ff_70C_1v89,
@@ -349,6 +349,9 @@ stands and the test or run that covers it.
        Magic's log goes to build/layout/NAME.log, the terminal gets one line
        a block, the log is shown only on failure, and the unnamed cell is
        deleted before the GDS is written. The frame bench stops at once
-       with a plain message when the sequencer's image is missing.
+       with a plain message when the sequencer's image is missing. On a
+       clean clone ``make sim`` now prints 21 lines, 10 of them before the
+       first frame line, and gave -0.02 LSB after 18 minutes while CI ran
+       on the same eight cores.
      - ``make sim`` and ``make layout`` on a clean clone, the frame bench's
        unit tests

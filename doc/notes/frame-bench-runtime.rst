@@ -62,3 +62,52 @@ The zero_frame testbench shares the frame circuit. With its 10 mismatch
 samples at tt_27C_1v80 it still counts 3 to 4, each frame ending between
 265 and 273 us (``signoff sim -j 2 signoff/sokfoldslope.toml zero_frame
 --corner tt_27C_1v80``, 11 min 16 s on two cores).
+
+With the reference and the comparator drawn as well, the whole sign-off on
+a clean clone took 55 minutes, against 27 before, because every transistor
+frame took about twice as long. The table gives the wall time of one
+zero-current frame at tt_27C_1v80 on nominal devices (``signoff sim
+signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j 1``),
+four runs at a time on eight cores and then two at a time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlists
+     - Solver
+     - gmin
+     - Wall time
+   * - every block from its schematic (``--schematic``)
+     - Sparse
+     - 1e-15
+     - 247 s
+   * - core, reference and comparator extracted
+     - Sparse
+     - 1e-15
+     - 454 s
+   * - core, reference and comparator extracted
+     - Sparse
+     - ngspice default
+     - 443 s
+   * - core, reference and comparator extracted
+     - KLU
+     - 1e-15
+     - 375 s
+   * - core and comparator extracted
+     - KLU
+     - 1e-15
+     - 295 s
+   * - core and reference extracted
+     - KLU
+     - 1e-15
+     - 270 s
+
+gmin does not set the runtime. The extracted comparator costs more than the
+extracted reference, although it holds 59 devices against 181, most likely
+because its latch nodes carry about 43 fF of shielded wiring, so each
+decision takes 29 to 101 ns of fine time steps (comparator_tran on the
+extracted comparator) in place of 3 to 9 ns. The frames now run on
+KLU, which gave the same count and a residue within 1 uV, and the whole
+sign-off on a clean clone then took 41 minutes. That is still above the
+30 minutes the project aims at. A faster drawn latch is left for a later
+layout of the comparator.

@@ -28,7 +28,7 @@ current returns through vpol, which it moves by 0.09 to 0.15 mV through the
 1 kohm source.
 
 The table gives the results on the schematic. we_error is the largest
-|WE - Vpol| at pass currents near 0.1, 2.5 and 5 nA with nominal devices, from
+abs(WE - Vpol) at pass currents near 0.1, 2.5 and 5 nA with nominal devices, from
 ``signoff sim signoff/sokfoldslope.toml potentiostat_dc --corner NAME
 --samples 0``. The phase margin and the isns sensitivity to vdd (Ccell 100 nF,
 2.5 nA, from .ac) come from ``signoff sim signoff/sokfoldslope.toml

@@ -35,37 +35,53 @@ through d_cosim.
 
 The table gives the main figures. The core (integrator, bridge, reset
 switch, capacitors and vcm filter), the reference and the comparator are
-drawn, and every run below simulates their extracted netlists. The
+drawn, and every transistor run below simulates their extracted netlists. The
 potentiostat is a schematic with junction areas and estimated wire loads.
-Figures are at tt_27C_1v80
-unless the row says otherwise, from the run named in its last column. The
+Every figure comes from one run of `make test` by `.ci/run` on a clean clone
+(commit 534807d), at tt_27C_1v80 unless the row says otherwise. The
 sokfoldslope datasheet, section 5, has all corners.
 
-| Figure | Value | Limit | Source, run |
+| Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Short frame error at 4 nA | -0.84 LSB | ±2 LSB | extracted core and comparator, gmin 1e-15, `signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at isens=4e-9 -j 2` |
-| Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.26, +0.05; +0.08, +0.34 LSB | ±3 LSB | extracted core, `make test` in CI on a clean clone, same command at each corner |
-| Supply current | 29.7 uA | 60 uA | extracted core and comparator, frame as above |
-| Zero-current short frame, 10 mismatch samples | 2 to 3 | 1 or more | extracted core and comparator, gmin 1e-15, `signoff sim ... zero_frame --corner tt_27C_1v80 -j 2` |
-| Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | extracted core, `signoff sim ... noise --corner tt_27C_1v80` |
-| Residual charge and its spread, 5 mismatch samples | at most 0.236 fC, 0.032 fC | 1 fC, 0.1 fC | extracted core, `signoff sim ... charge --corner tt_27C_1v80 -j 2 --samples 5` |
-| Integrator OTA gain, phase margin at ss_0C_1v71 | 72.6 dB, 70.7 deg | 60 dB, 60 deg | extracted core, `signoff sim ... integrator_ac --corner ss_0C_1v71` |
-| Integrator loop phase margin | 57.1 deg | 45 deg | extracted core, `signoff sim ... integrator_loop --corner tt_27C_1v80` |
-| Leakage into sum at ff_70C_1v89, 10 mismatch samples | at most 62.0 fA | 100 fA | extracted core, `signoff sim ... leakage --corner ff_70C_1v89 -j 2 --samples 10` |
-| Potentiostat phase margin, worst corner | 103.5 deg | 45 deg | schematic, `signoff sim ... potentiostat_ac --corner ss_0C_1v71` |
-| Potentiostat excess isns noise in the count at 2.5 nA (.noise estimate) | 0.298 LSB rms | 0.40 LSB (own share) | schematic, potentiostat_ac at tt_27C_1v80 |
-| WE error over 0.1 to 5 nA, worst corner | 30.6 mV | 50 mV (own row) | schematic, `signoff sim ... potentiostat_dc --corner ff_70C_1v89` |
-| INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.875 LSB | 2 LSB | model, `signoff sim ... model --corner ss_0C_1v71` |
-| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.845 LSB rms | 1.2 LSB (0.9 stretch) | model, same run |
-| Conversion time at 5 nA, worst Iref, pedestal and align over corners and mismatch | 33.62 ms | 34 ms | model, same run |
-| Short frame codes, model against transistors | 1 LSB | 1 LSB | model and extracted core, `signoff sim ... model_frame --corner tt_27C_1v80` |
-| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | Icarus, `make logic` |
-| Route violations, worst slack at slow and fast Liberty | 0, 1.276 ns, 0.251 ns | 0, 0 ns, 0 ns | stock OpenROAD flow, `signoff sim ... logic_flow -j 1` |
-| Comparator wrong decisions, delay, worst corner | 0, 101.2 ns | 0, 250 ns (own rows) | extracted comparator, `signoff run signoff/comparator.toml -j 2` |
+| Short frame error at 1 and 4 nA | -0.00, -0.02 LSB | ±2 LSB | frame, transistors |
+| Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.65, +0.61; +1.39, +1.56 LSB | ±3 LSB | frame, transistors |
+| Supply current | 30.0 uA | 60 uA | frame, transistors |
+| Zero-current short frame, 10 mismatch samples | 2 to 3 | 1 or more | zero_frame, transistors |
+| Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | noise |
+| Residual charge and its spread, worst of 5 mismatch samples at 3 corners | 0.323 fC, 0.086 fC | 1 fC, 0.1 fC | charge |
+| Integrator OTA gain, phase margin at ss_0C_1v71 | 72.5 dB, 70.9 deg | 60 dB, 60 deg | integrator_ac |
+| Integrator loop phase margin, worst corner | 55.6 deg | 45 deg | integrator_loop |
+| Leakage into sum at ff_70C_1v89, 10 mismatch samples | at most 37.1 fA | 100 fA | leakage |
+| Potentiostat phase margin, worst corner | 102.8 deg | 45 deg | potentiostat_ac, schematic |
+| Potentiostat excess isns noise in the count at 2.5 nA, worst corner (.noise estimate) | 0.369 LSB rms | 0.40 LSB (own share) | potentiostat_ac, schematic |
+| Count error of a 1 mV vdd step during a conversion, worst corner | 0.54 LSB | 1 LSB (own row) | supply_step, schematic potentiostat |
+| WE error over 0.1 to 5 nA, worst corner | 25.5 mV | 50 mV (own row) | potentiostat_dc, schematic potentiostat |
+| INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.85 LSB | 2 LSB | model |
+| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.881 LSB rms | 1.2 LSB (0.9 stretch) | model |
+| Conversion time at 5 nA, Iref at mean - 3 sigma of 30 samples a corner with ibias 2 % low, worst pedestal and align | 33.08 ms | 34 ms | model |
+| Largest code at 5 nA, same case | 16,144 | 16,383 (own row) | model |
+| Short frame codes, model against transistors | 1 LSB | 1 LSB | model_frame |
+| Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset (Icarus) |
+| Route violations, worst slack at slow and fast Liberty | 0, 1.276 ns, 0.251 ns | 0, 0 ns, 0 ns | logic_flow (stock OpenROAD flow) |
+
+The whole run took 41 minutes on eight cores. The transistor frames dominate it,
+and each takes about twice as long as with the core alone drawn (the design
+note on the frame testbench's runtime).
 
 Every row of the specification is met, and `signoff/pending` is empty. The
 datasheet gives the figures at every corner, the model's parameters and
 noise by source, and the reason for each design choice.
+
+The drawn blocks each have a configuration of their own, which checks DRC,
+LVS and one row on the extracted block at the three corners. The table gives
+their figures from `make test` on a clean clone (`signoff run
+signoff/NAME.toml`).
+
+| Block | Area | Devices matched by LVS | Own row, worst corner |
+|---|---|---|---|
+| core | 41,451 um2 | 35 | integrator loop phase margin 55.4 deg (45 deg) |
+| reference | 105,017 um2 | 151 | Iref at mean - 3 sigma of 30 samples, ibias 2 % low: 5.095 nA (5.0003 nA) |
+| comparator | 8,049 um2 | 41 | 0 wrong decisions (0), delay 101.2 ns (250 ns) |
 
 ## 3 Use
 
@@ -75,7 +91,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 
 | Command | What it does |
 |---|---|
-| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (5 to 11 minutes) |
+| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (18 minutes on a clean clone while CI ran on the same eight cores) |
 | `make test` | builds the drawn core and comparator, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
