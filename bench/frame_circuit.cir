@@ -93,6 +93,12 @@ rcount15 count15 0 1meg
 stop when v(done) > 0.8 when v(clk) < 0.9
 stop when v(we) > 0.7
 stop when v(we) < 0.5
+* With XSPICE devices in a circuit ngspice lowers trtol from its default 7
+* to 1 for the whole transient. xtrtol keeps the 7 of every other bench: a
+* zero frame on the extracted blocks at tt_27C_1v80 then took 230,212
+* Newton iterations in place of 329,647, with the same count and the residue
+* within 0.4 uV.
+set xtrtol=7
 tran 20n 460u
 
 * A run stopped at its first point holds scalars, which cannot be indexed.

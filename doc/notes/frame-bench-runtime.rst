@@ -111,3 +111,46 @@ KLU, which gave the same count and a residue within 1 uV, and the whole
 sign-off on a clean clone then took 41 minutes. That is still above the
 30 minutes the project aims at. A faster drawn latch is left for a later
 layout of the comparator.
+
+The log of every frame held the line "Reducing trtol to 1 for xspice 'A'
+devices": with any XSPICE device in a circuit, here the bridges and the
+d_cosim sequencer, ngspice tightens its truncation-error tolerance sevenfold
+for the whole transient, analog blocks included. The control variable
+xtrtol sets that value. A zero-current frame at tt_27C_1v80 on the extracted
+core, reference and comparator (the deck of ``signoff sim
+signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j 1``,
+rerun alone with ``rusage all``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Newton iterations
+     - Accepted, rejected time points
+     - Count, residue
+     - Wall time alone
+   * - trtol 1 (ngspice's choice with XSPICE)
+     - 329,647
+     - 78,034, 26,285
+     - 3, -2.8947 mV
+     - 282 s
+   * - xtrtol 7 (ngspice's default, as in every other bench)
+     - 230,212
+     - 48,684, 15,010
+     - 3, -2.8943 mV
+     - 186 s
+   * - xtrtol 7 and a 50 ns largest step
+     - 217,727
+     - 42,159, 14,862
+     - 3, -2.8932 mV
+     - 182 s
+
+With trtol 1 the time points per clock fell mostly at the two clock edges
+(about 100 at the rising edge and 130 at the falling edge and decision, of
+290). The frames now set xtrtol to 7. The signal frame at tt_27C_1v80 and
+4 nA then gave -0.024 LSB with count_zero 3 and count_signal 99, against
+-0.02 LSB in the run on a clean clone before the change. The largest step
+stays 20 ns, since 50 ns saved only 5 % of the iterations. A copy of the
+extracted comparator with the wiring capacitance of its latch and logic
+nodes divided by four saved a further 14 % of the iterations (198,593), which
+is what a more compact latch could give.
