@@ -277,15 +277,15 @@ empty cell was not run.
      - Unit
    * - Short frame error at 1 nA (frame, CI)
      - ±2 typical, ±3
-     - -0.00
+     - -0.01
      - +0.65
      - +1.39
      - LSB
    * - Short frame error at 4 nA (frame, CI)
      - ±2 typical, ±3
      - -0.02
-     - +0.61
-     - +1.56
+     - +0.60
+     - +1.55
      - LSB
    * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, CI)
      - reported
@@ -459,7 +459,7 @@ empty cell was not run.
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
 and its error is taken against 128 Is / Iref with the Iref measured in the
 same run. Rows marked CI come from the run of ``make test`` by the
-continuous-integration script on a clean clone of commit 534807d (41 min on
+continuous-integration script on a clean clone of commit aad6d94 (28 min on
 eight cores), whose report is build/signoff/sokfoldslope/spec/table.md. That
 run simulated the extracted core, reference and comparator in every bench
 that instantiates them, which the netlist in each run folder (cells.spice)

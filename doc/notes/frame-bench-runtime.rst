@@ -153,4 +153,6 @@ With trtol 1 the time points per clock fell mostly at the two clock edges
 stays 20 ns, since 50 ns saved only 5 % of the iterations. A copy of the
 extracted comparator with the wiring capacitance of its latch and logic
 nodes divided by four saved a further 14 % of the iterations (198,593), which
-is what a more compact latch could give.
+is what a more compact latch could give. The whole sign-off on a clean clone
+of commit aad6d94 then took 28 minutes (1652 s) on eight cores, with every
+configuration passing.

@@ -38,13 +38,13 @@ switch, capacitors and vcm filter), the reference and the comparator are
 drawn, and every transistor run below simulates their extracted netlists. The
 potentiostat is a schematic with junction areas and estimated wire loads.
 Every figure comes from one run of `make test` by `.ci/run` on a clean clone
-(commit 534807d), at tt_27C_1v80 unless the row says otherwise. The
+(commit aad6d94), at tt_27C_1v80 unless the row says otherwise. The
 sokfoldslope datasheet, section 5, has all corners.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Short frame error at 1 and 4 nA | -0.00, -0.02 LSB | ±2 LSB | frame, transistors |
-| Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.65, +0.61; +1.39, +1.56 LSB | ±3 LSB | frame, transistors |
+| Short frame error at 1 and 4 nA | -0.01, -0.02 LSB | ±2 LSB | frame, transistors |
+| Short frame error at ss_0C_1v71 and ff_70C_1v89, 1 and 4 nA | +0.65, +0.60; +1.39, +1.55 LSB | ±3 LSB | frame, transistors |
 | Supply current | 30.0 uA | 60 uA | frame, transistors |
 | Zero-current short frame, 10 mismatch samples | 2 to 3 | 1 or more | zero_frame, transistors |
 | Threshold noise, 30 Hz to 1 MHz (.noise estimate) | 0.168 mV rms | 0.6 mV | noise |
@@ -64,9 +64,10 @@ sokfoldslope datasheet, section 5, has all corners.
 | Logic testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic_bench, logic_reset (Icarus) |
 | Route violations, worst slack at slow and fast Liberty | 0, 1.276 ns, 0.251 ns | 0, 0 ns, 0 ns | logic_flow (stock OpenROAD flow) |
 
-The whole run took 41 minutes on eight cores. The transistor frames dominate it,
-and each takes about twice as long as with the core alone drawn (the design
-note on the frame testbench's runtime).
+The whole run took 28 minutes on eight cores. The transistor frames dominate
+it. They run at ngspice's default truncation tolerance, which XSPICE devices
+would otherwise tighten sevenfold (the design note on the frame testbench's
+runtime).
 
 Every row of the specification is met, and `signoff/pending` is empty. The
 datasheet gives the figures at every corner, the model's parameters and
