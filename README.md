@@ -92,7 +92,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 
 | Command | What it does |
 |---|---|
-| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (18 minutes on a clean clone while CI ran on the same eight cores) |
+| `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (4.5 minutes on a clean clone of commit 6242dc2, the two frames at once on a machine otherwise idle) |
 | `make test` | builds the drawn core, reference and comparator, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
