@@ -60,13 +60,15 @@ xm4b   x4    x     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 ad=5.8 as=5
 * tail's noise cancels in the mirror. It holds the DC gain near 3.5.
 xrg1   out   rg1   vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
 xrg2   rg1   vr    vss        sky130_fd_pr__res_high_po  w=0.35 l=36                                    $ 37 kohm
-xcc    out   vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: OTA_P pole
+xcc0   out   vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                      $ 5 pF in three units: OTA_P pole
+xcc1   out   vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcc2   out   vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * pass gate level
-* Fifty copies of the pass stack from vpol carry 90 to 115 nA, near 2 nA each,
-* so vq sits where the pass gate must be at 2 nA. A unity-gain buffer drives vr
-* from vq, below 15 kohm against the 74 kohm resistor. The replica's current
-* returns through vpol.
+* Twelve W 4 / L 20 units in parallel, four deep, carry 90 to 115 nA at the
+* current density of the pass stack at 2 nA, so vq sits where the pass gate
+* must be. A unity-gain buffer drives vr from vq, below 15 kohm against the
+* 74 kohm resistor. The replica's current returns through vpol.
 
 * replica feed
 * The replica is fed from ibias through a cascoded NMOS sink and a cascoded
@@ -89,24 +91,14 @@ xmpq    dq    pb    sq    vdd  sky130_fd_pr__pfet_01v8_lvt  w=8 l=20 ad=2.32 as=
 xmpqc   vq    pc    dq    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58   $ matches xmpdc
 
 * replica
-xmr0    vq    vq    rn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=20 m=50 ad=5.8 as=2.9 pd=40.58 ps=20.29  $ self-cascode: holds the stack's drain low
-xmr1    rn1   vq    rn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr2    rn2   vq    rn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr3    rn3   vq    rn4   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr4    rn4   vq    rn5   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr5    rn5   vq    rn6   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr6    rn6   vq    rn7   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr7    rn7   vq    rn8   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr8    rn8   vq    rn9   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr9    rn9   vq    rn10  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr10   rn10  vq    rn11  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr11   rn11  vq    rn12  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr12   rn12  vq    rn13  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr13   rn13  vq    rn14  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr14   rn14  vq    rn15  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr15   rn15  vq    rn16  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=0.58 pd=4.29 ps=4.29
-xmr16   rn16  vq    vpol  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=50 ad=0.58 as=1.16 pd=4.29 ps=8.58
-xcq    vq    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF
+xmr0    vq    vq    rn1   vss  sky130_fd_pr__nfet_01v8_lvt  w=20 l=5 m=12 ad=5.8 as=2.9 pd=40.58 ps=20.29   $ W/L 80 times the stack: holds its drain low
+xmr1    rn1   vq    rn2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=12 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr2    rn2   vq    rn3   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=12 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr3    rn3   vq    rn4   vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=12 ad=0.58 as=0.58 pd=4.29 ps=4.29
+xmr4    rn4   vq    vpol  vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 m=12 ad=0.58 as=1.16 pd=4.29 ps=8.58
+xcq0   vq    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                      $ 5 pF in three units
+xcq1   vq    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcq2   vq    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * vr buffer
 * xq follows vdd and vr does not, so the pair has cascodes as in OTA_P. Their
@@ -114,22 +106,14 @@ xcq    vq    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50              
 * isolated p-well tied to its source to avoid the body effect. The cascodes of
 * OTA_P and of the buffer take vq rather than vr, because vr is the buffer's
 * own output and held at zero it would keep the buffer off at power-up.
-xmqa   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ 8000 um2 a side: vr flicker reaches the pass gate
+xmqa   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ 4000 um2 a side: vr flicker reaches the pass gate
 xmqb   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmqc   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmqd   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqe   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqf   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqg   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmqh   q1    vq    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmva   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ matches xmqa to xmqh
+xmva   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58  $ matches xmqa to xmqd
 xmvb   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmvc   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmvd   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmve   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvf   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvg   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
-xmvh   v1    vr    tq    vss  sky130_fd_pr__nfet_01v8_lvt  w=100 l=10 ad=29 as=29 pd=200.58 ps=200.58
 xmcq   xq    vq    q1    q1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ W/L 2.5 times a side of the pair
 xmcv   vr    vq    v1    v1   sky130_fd_pr__nfet_01v8_lvt  w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58   $ matches xmcq
 xmbt   tq    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=40 l=20 m=6 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 6 uA
@@ -137,7 +121,12 @@ xmw1   xq    xq    xq3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 
 xmw2   xq3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmw3   vr    xq    xv3   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ matches xmw1 and xmw2
 xmw4   xv3   xq    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=20 l=20 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcvr   vr    vss              sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                    $ 20 pF: buffer pole
+xcvr0  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                      $ 10 pF in six units: buffer pole
+xcvr1  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcvr2  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcvr3  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcvr4  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcvr5  vr    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * pass device
 * Inner nodes of the stack are shared diffusions without contacts. That leaves
@@ -165,15 +154,22 @@ xmp16   pn15  out   we    vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=
 * The pair is unequal, 27 to 1, so it balances with c about nVt ln 27 above WE,
 * near 0.1 V at 0 C. That keeps the stack saturated and leaves the cascode the
 * rest of the 0.2 V from WE to isns.
-xmaw   ya    we    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=4 m=27 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 27 units: sets the offset
-xmac   gc    c     ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ one unit
+xmaw   ya    we    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=8 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 27 units: sets the offset; L 8 for flicker
+xmac   gc    c     ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ one unit
 xmat   ta    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 20 nA, 1/50 of the diode
 xmay   ya    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmag   gc    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ matches xmay
-xcgc   gc    vss              sky130_fd_pr__cap_mim_m3_1 w=50 l=50                                      $ 5 pF: regulator pole
+xcgc0  gc    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                      $ 5 pF in three units: regulator pole
+xcgc1  gc    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcgc2  gc    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * working electrode capacitor
-xcwe   we    vss              sky130_fd_pr__cap_mim_m3_1 w=100 l=100                                    $ 20 pF: bounds the WE pole without a sensor
+xcwe0  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29                                      $ 10 pF in six units: bounds the WE pole without a sensor
+xcwe1  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcwe2  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcwe3  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcwe4  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
+xcwe5  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
 * wire estimates
 cw_out   out    vss              20f  $ wire estimate
