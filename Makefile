@@ -42,7 +42,7 @@ MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-LAYOUTS := core reference comparator
+LAYOUTS := core reference comparator potentiostat
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 

@@ -171,20 +171,4 @@ xcwe3  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcwe4  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 xcwe5  we    vss              sky130_fd_pr__cap_mim_m3_1 w=29 l=29
 
-* wire estimates
-cw_out   out    vss              20f  $ wire estimate
-cw_we    we     vss              50f  $ wire estimate
-cw_x     x      vss              20f  $ wire estimate
-cw_tail  tail   vss              20f  $ wire estimate
-cw_vr    vr     vss              20f  $ wire estimate
-cw_vq    vq     vss              20f  $ wire estimate
-cw_xq    xq     vss              20f  $ wire estimate
-cw_tq    tq     vss              20f  $ wire estimate
-cw_c     c      vss              10f  $ wire estimate
-cw_gc    gc     vss              10f  $ wire estimate
-cw_ya    ya     vss              10f  $ wire estimate
-cw_ta    ta     vss              10f  $ wire estimate
-cw_pb    pb     vss              10f  $ wire estimate
-cw_pc    pc     vss              10f  $ wire estimate
-
 .ends potentiostat
