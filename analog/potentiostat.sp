@@ -154,8 +154,8 @@ xmp16   pn15  out   we    vss  sky130_fd_pr__nfet_01v8_lvt  w=4 l=20 ad=0.58 as=
 * The pair is unequal, 27 to 1, so it balances with c about nVt ln 27 above WE,
 * near 0.1 V at 0 C. That keeps the stack saturated and leaves the cascode the
 * rest of the 0.2 V from WE to isns.
-xmaw   ya    we    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=8 m=27 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 27 units: sets the offset; L 8 for flicker
-xmac   gc    c     ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ one unit
+xmaw   ya    we    ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=6 m=27 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 27 units: sets the offset; 9 um2 for flicker
+xmac   gc    c     ta    vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5 l=6 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ one unit
 xmat   ta    ibias vss   vss  sky130_fd_pr__nfet_01v8      w=0.8 l=20 ad=0.23 as=0.23 pd=2.18 ps=2.18   $ 20 nA, 1/50 of the diode
 xmay   ya    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmag   gc    ya    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ matches xmay

@@ -147,15 +147,17 @@ let window = 256u
 let period = 388u
 let s2q = 2*1.602177e-19*$ipass
 set s2q = "$&s2q"
-* Channel noise of the pass stack from the per-device contributions. One
-* expression, so that a renamed device leaves pch undefined and the run fails.
+* Channel noise of the pass stack from the per-device contributions. The
+* command that runs this deck writes the sum for the devices gated by out,
+* because the extracted netlist numbers its devices. A missing device leaves
+* pch undefined and the run fails.
 noise v(noise_i) vvpol lin 201 1 201 1
 setplot noise1
 let x = pi*frequency*window
 let y = pi*frequency*period
 let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
 let span = frequency[length(frequency) - 1] - frequency[0]
-let pch = onoise.m.xpot.xmp1.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp2.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp3.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp4.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp5.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp6.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp7.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp8.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp9.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp10.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp11.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp12.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp13.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp14.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp15.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp16.msky130_fd_pr__nfet_01v8_lvt.id^2
+let pch = PASS_CHANNEL
 let part = onoise_spectrum^2 - (pch + $s2q - abs(pch - $s2q))/2
 let t0 = mean(onoise_spectrum^2*weight)*span
 let t1 = mean(weight)*span
@@ -175,7 +177,7 @@ let x = pi*frequency*window
 let y = pi*frequency*period
 let weight = (window*sin(x)/x*sin(64*y)/sin(y))^2
 let span = frequency[length(frequency) - 1] - frequency[0]
-let pch = onoise.m.xpot.xmp1.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp2.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp3.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp4.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp5.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp6.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp7.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp8.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp9.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp10.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp11.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp12.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp13.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp14.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp15.msky130_fd_pr__nfet_01v8_lvt.id^2 + onoise.m.xpot.xmp16.msky130_fd_pr__nfet_01v8_lvt.id^2
+let pch = PASS_CHANNEL
 let part = onoise_spectrum^2 - (pch + $s2q - abs(pch - $s2q))/2
 let t5 = mean(onoise_spectrum^2*weight)*span
 let t6 = mean(weight)*span

@@ -44,9 +44,9 @@ set st {nfet_01v8 80 20 ibias tq vss vss}
 set ld {pfet_01v8_lvt 20 20 vdd vdd vdd vdd}
 
 # regulator pair: 27 units on WE and one on c
-set ra {nfet_01v8_lvt 2 8 we ya ta vss}
-set rc {nfet_01v8_lvt 2 8 c gc ta vss}
-set rd {nfet_01v8_lvt 2 8 vss vss vss vss}
+set ra {nfet_01v8_lvt 1.5 6 we ya ta vss}
+set rc {nfet_01v8_lvt 1.5 6 c gc ta vss}
+set rd {nfet_01v8_lvt 1.5 6 vss vss vss vss}
 
 # replica units, one row a level of the four-deep ladder
 proc replica_row {level} {
