@@ -22,9 +22,8 @@ the last comparison reaches the count.
 
 The core (integrator, bridge, reset switch, integrating capacitor and vcm
 filter), the reference (mirror, pedestal, bias outputs, divider and
-decoupling capacitors) and the comparator are drawn and extracted. The
-potentiostat and drivers are simulated as schematics with junction areas and
-estimated wire loads. Every figure below names its run and says whether it
+decoupling capacitors), the comparator and the potentiostat are drawn and
+extracted. The drivers are the kit's standard cells. Every figure below names its run and says whether it
 comes from the schematic or an extracted block. Full 14-bit conversions,
 which are too long for transistors, run on a real-number model whose
 parameters come from block runs at the same corner (section 6). The sequencer
@@ -262,8 +261,9 @@ bench named (with ``-j 2 --samples N`` for the mismatch rows). Of those,
 rows marked extracted simulate the drawn core's extracted netlist with the
 reference and comparator as schematics, because they were run before those
 two blocks were drawn, and the reference rows name their own run. The
-potentiostat rows are schematic and were run after its supply repair. An
-empty cell was not run.
+potentiostat rows of this table are schematic and were run after its supply
+repair, before the block was reduced and drawn. Section 9 gives the same rows
+on the extracted potentiostat. An empty cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -1157,6 +1157,123 @@ by inp) caught by LVS. The comparator measures 8,049 um2
 
 .. image:: comparator_layout.png
 
+The potentiostat is drawn in the same way (``layout/potentiostat.tcl``), in
+nine rows of units that each have their own guard ring. The OTA_P pair is
+eight W 100 / L 20 units a side in one row, placed A B B A A B B A B A A B
+B A A B between two dummies, and the vr buffer pair four W 100 / L 10 units
+a side, placed A B B A B A A B between two dummies, so that each pair has
+one centroid. The mirror loads of OTA_P and of the buffer are W 80 and
+W 20 units in the PMOS row, each series pair beside its matching pair in
+mirror order. The replica is 48 identical W 4 / L 20 units in four rows, one
+row for each level of the ladder. The pass stack is one generated device
+of sixteen fingers whose inner contacts are erased and repainted as bare
+diffusion, so its inner nodes are shared diffusions without contacts. The
+extraction gives its inner junctions the schematic's values (ad 0.58 um2,
+pd 4.29 um). The regulator pair is 28 W 1.5 / L 6 units in one row with the
+single unit in the middle and the 27th unit on WE at one end, so the two
+centroids lie half a unit apart. The buffer cascodes xmcq and xmcv sit in
+two deep n-wells with their rings on vdd, each p-well tied to its own
+device's source. The five capacitor arrays, 21 units of 29 um, sit on
+metal3 and metal4 over the OTA_P pair, whose row has no wiring above
+metal2. Each series pair of poly resistors is one snaked device. Every port
+is labelled on its metal2 spine, and so are out, vr, vq, c and gc, which the
+benches probe. ``signoff run signoff/potentiostat.toml`` ends with SIGNOFF
+PASS: DRC clean in KLayout and Magic, an LVS match, and its own row met on
+the extracted block (WE error of the block alone on an ideal bias, 20.3,
+16.6 and 26.6 mV at tt_27C_1v80, ss_0C_1v71 and ff_70C_1v89, against 50 mV).
+The potentiostat measures 187,106 um2 (452.8 by 413.3 um) and extracts as
+157 MOS devices, 8 of them dummies, against 122 MOS instances in the
+schematic.
+
+.. image:: potentiostat_layout.png
+
+The table gives every potentiostat row on the extracted potentiostat, with
+the core, reference and comparator extracted as well. Each row was run once
+at its worst corner of the CI run by ``signoff sim signoff/sokfoldslope.toml
+BENCH --corner CORNER --samples 0 -j 1``, and the rows of potentiostat_ac,
+potentiostat_dc and potentiostat_loops were run at all three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 16 16 10
+
+   * - Row (bench)
+     - Limit
+     - Extracted
+     - Corner
+     - Unit
+   * - isns_excess_noise (potentiostat_ac)
+     - 0.40
+     - 0.378
+     - ss_0C_1v71
+     - LSB
+   * - potentiostat_stability (potentiostat_ac)
+     - 45 minimum
+     - 102.8
+     - ss_0C_1v71
+     - deg
+   * - supply_step (supply_step)
+     - 1
+     - 0.516
+     - ss_0C_1v71
+     - LSB
+   * - we_error (potentiostat_dc)
+     - 50
+     - 25.96
+     - ff_70C_1v89
+     - mV
+   * - pass_output_conductance (potentiostat_dc)
+     - 0.002
+     - 0.00031
+     - ss_0C_1v71
+     - /V
+   * - pedestal_current (potentiostat_dc)
+     - 50 minimum
+     - 99.8
+     - ss_0C_1v71
+     - pA
+   * - vr_buffer_stability, cascode_stability (potentiostat_loops)
+     - 1
+     - 1, 1
+     - all three
+     - count
+   * - host_wait_step_100n, host_wait_step_1u (potentiostat_settling)
+     - 120, 1200
+     - 40.4, 404.0
+     - ff_70C_1v89
+     - s
+   * - host_wait_powerup_100n, host_wait_powerup_1u (potentiostat_settling)
+     - 120, 1200
+     - 41.0, 409.6
+     - ff_70C_1v89
+     - s
+   * - leakage, nominal devices (leakage)
+     - 100 at ff
+     - 1.41
+     - ff_70C_1v89
+     - fA
+   * - short_frame at 1 nA and 4 nA (frame)
+     - ±2 typical, ±3
+     - +1.39, +1.57
+     - ff_70C_1v89
+     - LSB
+   * - supply_current (frame)
+     - 60
+     - 31.2
+     - ff_70C_1v89
+     - uA
+
+At the other corners the excess noise is 0.344 LSB at tt_27C_1v80 and
+0.306 LSB at ff_70C_1v89, and the WE error 20.1 and 16.6 mV at tt_27C_1v80
+and ss_0C_1v71. The drawn block raises vdd to isns at 2.6 kHz from 0.52 to
+0.85 pA/mV at ss_0C_1v71 (potentiostat_ac), which supply_step does not see.
+The two frames at ff_70C_1v89 took 560 s of wall time together. A
+zero-current frame with the extracted potentiostat (``signoff sim
+signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j
+1``) gave a count of 3 (N0 at least 1) and 30.0 uA of supply current in
+332 s of wall time, against 232 s with the schematic potentiostat. The
+leakage_mismatch row was not run on the drawn block.
+
 10 Design choices
 =================
 
@@ -1222,12 +1339,14 @@ isns at the three corners, and the fold charge does not follow the voltage
 between sum and dump. vcm sits at 0.47 vdd to give the pass path 0.2 V.
 
 OTA_P has a DC gain near 3.5, set by a poly resistor from its output to vr,
-the gate level that the pass stack needs at about 2 nA. vr is made by fifty
-diode-connected replicas of the pass stack and buffered by a unity-gain
-amplifier of 12 to 14 kohm output impedance. The balanced output then follows
+the gate level that the pass stack needs at about 2 nA. vr is made by a
+diode-connected replica of twelve W 4 / L 20 units in parallel, four deep,
+which carries its 90 to 115 nA at the current density of the pass stack at
+2 nA, and buffered by a unity-gain amplifier of 12 to 14 kohm output
+impedance. The balanced output then follows
 the pass device over process and temperature, and the tail's noise cancels in
 OTA_P's mirror. Its input noise reaches isns with little gain at the fold
-frequency. An on-chip 20 pF capacitor on WE bounds the WE pole when only the
+frequency. An on-chip 10 pF capacitor on WE bounds the WE pole when only the
 pad is connected.
 
 Nothing in the pass gate's bias is referred to vdd, because above the loop
@@ -1278,6 +1397,145 @@ The comparator is a PMOS-input preamplifier, a StrongARM latch and a NAND
 set-reset latch. It evaluates while clk is low and holds its decision to the
 next falling edge.
 
+10.1 Potentiostat sizes
+-----------------------
+
+The potentiostat was reduced before it was drawn, in the parts whose rows
+kept their margins on the schematic. The table gives the gate area of each
+part and the MIM area before and after.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 14 14 10
+
+   * - Part (devices)
+     - Before
+     - After
+     - Unit
+   * - OTA_P input pair (xm1, xm2)
+     - 32,000
+     - 32,000
+     - um2
+   * - OTA_P bias, tail, cascodes and mirror load (xmb, xmt, xm3 to xm5)
+     - 8,400
+     - 8,400
+     - um2
+   * - Replica (xmr)
+     - 84,000
+     - 5,040
+     - um2
+   * - Replica feed (xmbr, xmbrc, xmpd, xmpdc, xmpq, xmpqc)
+     - 948
+     - 948
+     - um2
+   * - vr buffer pair (xmq, xmv)
+     - 16,000
+     - 8,000
+     - um2
+   * - vr buffer cascodes, tail and load (xmcq, xmcv, xmbt, xmw)
+     - 11,600
+     - 11,600
+     - um2
+   * - Pass stack and cascode (xmp, xmc)
+     - 1,360
+     - 1,360
+     - um2
+   * - Cascode regulator (xmaw, xmac, xmat, xmay, xmag)
+     - 168
+     - 308
+     - um2
+   * - Gate, total
+     - 154,476
+     - 67,656
+     - um2
+   * - MIM: vr 20 to 10 pF, WE 20 to 10 pF, OTA_P, vq and gc 5 pF each
+     - 27,500
+     - 17,661
+     - um2
+
+The replica sets vq from the current density of the pass stack. A ladder of
+identical W 4 / L 20 units in series and in parallel keeps that density
+with twelve units four deep at 100 nA, in place of fifty sixteen deep, and
+its channel noise depends on its current rather than its area. The vr and
+WE capacitors were halved with the phase margin unchanged (102.8 deg at
+ss_0C_1v71) and one crossing in both local loops. The regulator units grew
+from W 1 / L 4 to W 1.5 / L 6, because the single unit on c made more of
+the excess noise than any other small device. W 2 / L 8 rang on the
+extracted block (the design note on the cascode regulator of the drawn
+potentiostat).
+
+The OTA_P pair keeps its size. The table gives the shares of the isns
+noise in the count at 2.5 nA and ss_0C_1v71 from ngspice's per-device
+noise, weighted by the 64 up windows as the excess row is, by ``signoff sim
+signoff/sokfoldslope.toml potentiostat_noise_shares --corner ss_0C_1v71
+--schematic`` on the schematic of each version. Everything but the pass
+stack's channel noise counts in the excess, whose square is 0.136 before and
+0.142 LSB^2 after on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Group
+     - Before
+     - Before, flicker
+     - After
+     - After, flicker
+   * - Pass stack
+     - 0.1734
+     - 0.0152
+     - 0.1742
+     - 0.0152
+   * - OTA_P input pair
+     - 0.0630
+     - 0.0459
+     - 0.0637
+     - 0.0464
+   * - OTA_P mirror load
+     - 0.0152
+     - 0.0123
+     - 0.0153
+     - 0.0124
+   * - Cascode regulator
+     - 0.0106
+     - 0.0084
+     - 0.0071
+     - 0.0046
+   * - Replica
+     - 0.0032
+     - 0.0003
+     - 0.0094
+     - 0.0047
+   * - vr buffer pair
+     - 0.0041
+     - 0.0037
+     - 0.0086
+     - 0.0081
+   * - OTA_P bias and cascodes
+     - 0.0087
+     - 0.0085
+     - 0.0070
+     - 0.0068
+   * - Reference
+     - 0.0068
+     - 0.0066
+     - 0.0056
+     - 0.0054
+   * - Replica feed
+     - 0.0046
+     - 0.0019
+     - 0.0056
+     - 0.0019
+   * - Total
+     - 0.2944
+     -
+     - 0.3013
+     -
+
+The pair makes 0.064 LSB^2, nearly half of the excess, and 0.046 of it is
+flicker. Half the pair's area would double that flicker and take the excess
+at ss_0C_1v71 from 0.377 to about 0.43 LSB, above the 0.40 LSB limit.
+
 11 Known limitations
 ====================
 
@@ -1300,5 +1558,7 @@ The circuit has the following limitations.
   decision takes up to 101 ns at ss_0C_1v71 against 9.3 ns on the schematic
   (section 5). It also makes every transistor frame slower to simulate than
   the extracted reference does.
-* The two buffer cascodes of the potentiostat sit in isolated p-wells tied to
-  their sources, which its layout will have to draw in deep n-well.
+* The drawn potentiostat measures 187,330 um2, 4.5 times the core, although
+  its gate area was more than halved (section 10.1). The OTA_P pair alone
+  holds 32,000 um2 of gate, and the routing channels between its nine rows
+  take much of the rest.

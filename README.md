@@ -36,7 +36,8 @@ through d_cosim.
 The table gives the main figures. The core (integrator, bridge, reset
 switch, capacitors and vcm filter), the reference and the comparator are
 drawn, and every transistor run below simulates their extracted netlists. The
-potentiostat is a schematic with junction areas and estimated wire loads.
+potentiostat was a schematic in that run. It is now drawn as well, and the
+datasheet (sections 9 and 10.1) gives its rows on the extracted block.
 Every figure comes from one run of `make test` by `.ci/run` on a clean clone
 (commit aad6d94), at tt_27C_1v80 unless the row says otherwise. The
 sokfoldslope datasheet, section 5, has all corners.
@@ -83,6 +84,10 @@ signoff/NAME.toml`).
 | core | 41,451 um2 | 35 | integrator loop phase margin 55.4 deg (45 deg) |
 | reference | 105,017 um2 | 151 | Iref at mean - 3 sigma of 30 samples, ibias 2 % low: 5.095 nA (5.0003 nA) |
 | comparator | 8,049 um2 | 41 | 0 wrong decisions (0), delay 101.2 ns (250 ns) |
+| potentiostat | 187,106 um2 | 68 | WE error of the block alone 26.6 mV (50 mV) |
+
+The potentiostat's row comes from `signoff run signoff/potentiostat.toml`
+on the working tree, not yet from `make test` on a clean clone.
 
 ## 3 Use
 
