@@ -1271,8 +1271,11 @@ The two frames at ff_70C_1v89 took 560 s of wall time together. A
 zero-current frame with the extracted potentiostat (``signoff sim
 signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j
 1``) gave a count of 3 (N0 at least 1) and 30.0 uA of supply current in
-332 s of wall time, against 232 s with the schematic potentiostat. The
-leakage_mismatch row was not run on the drawn block.
+332 s of wall time, against 232 s with the schematic potentiostat. With the
+extracted potentiostat, ``signoff sim signoff/sokfoldslope.toml leakage
+--corner ff_70C_1v89 --samples 10 -j 2`` put the leakage_mismatch row at
+6.1 to 56.6 fA against 100 fA, above the 37.1 fA of the CI run because the
+mismatch draws follow the netlist.
 
 10 Design choices
 =================
