@@ -43,8 +43,9 @@ MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 LAYOUTS := core reference comparator
+BLOCKS  := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+layout: $(BLOCKS) $(BUILD)/layout/sokfoldslope.gds
 
 # Magic's log goes to build/layout/NAME.log and is shown only on failure.
 # A run that stops early leaves no GDS, so the GDS is removed first and
@@ -54,6 +55,14 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@echo "Drawing $* in Magic (log in $(@D)/$*.log)"
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
 	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
+
+# The macro reads the blocks' saved views, and writes its LEF beside its GDS.
+$(BUILD)/layout/sokfoldslope.gds: layout/sokfoldslope.tcl layout/devices.tcl $(BLOCKS)
+	@mkdir -p $(@D) && rm -f $@ $(@D)/sokfoldslope.lef
+	@echo "Assembling sokfoldslope in Magic (log in $(@D)/sokfoldslope.log)"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/sokfoldslope.log 2>&1 \
+	    && test -s $@ && test -s $(@D)/sokfoldslope.lef \
+	    || { cat $(@D)/sokfoldslope.log; echo "Magic failed to assemble sokfoldslope"; exit 1; }
 
 # Pictures for the datasheet; the PNGs are committed, the GDS is not.
 # The comparator is tall and narrow, so its picture is drawn narrower.

@@ -20,6 +20,7 @@ LAYERS = [
     (89, 44, 0xff9030),   # capm
     (71, 20, 0xd0d040),   # metal4
 ]
+HIDDEN = {(235, 4), (81, 14)}
 
 
 def main(gds, png, width=900):
@@ -29,6 +30,15 @@ def main(gds, png, width=900):
     view.set_config("text-visible", "false")
     index = view.load_layout(gds, True)
     view.max_hier()
+
+    # Magic writes a boundary and, on a top cell over 500 um, a latch-up
+    # marker. Both cover most of a macro and are hidden.
+    layer = view.begin_layers()
+    while not layer.at_end():
+        props = layer.current()
+        if (props.source_layer, props.source_datatype) in HIDDEN:
+            props.visible = False
+        layer.next()
     for layer, datatype, colour in LAYERS:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@{index + 1}"
