@@ -14,9 +14,9 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling logic layout layout-picture plots clean
+.PHONY: all rtl netlists unit sim test settling logic layout layout-picture plots clean
 
-all: rtl layout
+all: rtl netlists layout
 
 # ---------------------------------------------------------------------------
 # d_cosim models of the fold sequencer
@@ -33,6 +33,17 @@ $(BUILD)/rtl/fold_sequencer_short.vvp: $(RTL)
 $(BUILD)/rtl/fold_sequencer_full.vvp: $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s fold_sequencer_cosim -o $@ $(RTL)
+
+# ---------------------------------------------------------------------------
+# Schematic top with its wire estimates, for the zero_frame deck
+# ---------------------------------------------------------------------------
+
+netlists: $(BUILD)/bench/sokfoldslope.sp
+
+$(BUILD)/bench/sokfoldslope.sp: analog/sokfoldslope.sp bench/wire_estimates.cir
+	mkdir -p $(@D)
+	awk '/^\.ends sokfoldslope/ {while ((getline line < "bench/wire_estimates.cir") > 0) print line} {print}' \
+	    $< > $@
 
 # ---------------------------------------------------------------------------
 # Drawn blocks
@@ -84,7 +95,7 @@ unit:
 # followed meanwhile, and its waveforms are kept for the datasheet's plot.
 SIM_DIR := $(BUILD)/sim
 
-sim: rtl layout
+sim: rtl netlists layout
 	@rm -rf $(SIM_DIR) && mkdir -p $(SIM_DIR) && touch $(SIM_DIR)/progress.log
 	@echo "Short frame at $(CORNER), $(ISENS) A: zero-current and signal frames on transistors, several minutes"
 	@FRAME_PROGRESS=$(abspath $(SIM_DIR))/progress.log FRAME_WAVES=$(abspath $(SIM_DIR)) \
@@ -93,7 +104,7 @@ sim: rtl layout
 	    tail -n +1 -f --pid=$$pid $(SIM_DIR)/progress.log; \
 	    wait $$pid; status=$$?; cat $(SIM_DIR)/signoff.log; exit $$status
 
-test: rtl layout unit
+test: rtl netlists layout unit
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -107,7 +118,7 @@ test: rtl layout unit
 POTENTIOSTAT_RUN := $(BUILD)/signoff/sokfoldslope.sim.potentiostat_ac/spec/potentiostat_ac/tt_27C_1v80
 MODEL_RUN        := $(BUILD)/signoff/sokfoldslope.sim.model/spec/model/ss_0C_1v71/model
 
-plots: rtl layout
+plots: rtl netlists layout
 	$(MAKE) sim CORNER=tt_27C_1v80 ISENS=4e-9
 	$(PYTHON) scripts/plot_frame.py $(SIM_DIR)/signal_wave.txt doc/frame_waves.png
 	signoff sim signoff/sokfoldslope.toml potentiostat_ac --corner tt_27C_1v80

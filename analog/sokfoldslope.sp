@@ -3,6 +3,8 @@
 * ---------------------------------------------------------------------------
 
 * Leaf blocks and core come from their own files, included by the deck.
+* The benches of this schematic top add its wire estimates from their own
+* file, because LVS of the drawn macro refuses ideal capacitors.
 
 .subckt sokfoldslope vdd vss vpol we ibias clk up dn rst comp
 
@@ -36,16 +38,5 @@ xdn_sw   dn       vss vss vdd vdd dn_sw    sky130_fd_sc_hd__buf_1    $ S1 gate
 xdn_b    dn       vss vss vdd vdd dn_b     sky130_fd_sc_hd__inv_1    $ S2 gate
 xrst_sw  rst      vss vss vdd vdd rst_sw   sky130_fd_sc_hd__buf_1    $ reset T-switch gates
 xrst_b   rst      vss vss vdd vdd rst_b    sky130_fd_sc_hd__inv_1    $ T-switch shunt and dummy gates
-
-* ---------------------------------------------------------------------------
-* Wire estimates
-* ---------------------------------------------------------------------------
-
-cw_isns  isns  vss 15f $ wire estimate, potentiostat to bridge
-cw_iref  iref  vss 15f $ wire estimate, reference to bridge
-cw_vint  vint  vss 10f $ wire estimate, core to comparator
-cw_vth   vth   vss 10f $ wire estimate, divider to comparator
-cw_vcm   vcm   vss 10f $ wire estimate, divider to core
-cw_dump  dump  vss 10f $ wire estimate, divider to bridge
 
 .ends sokfoldslope

@@ -8,6 +8,7 @@ sokfoldslope zero-current short frame
 
 .param sensor_current=0
 .include analog/core.sp
-.include analog/sokfoldslope.sp
+* The schematic top with its wire estimates, made by make netlists
+.include build/bench/sokfoldslope.sp
 .include bench/frame_circuit.cir
 .end

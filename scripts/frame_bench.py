@@ -45,9 +45,20 @@ WAVES = ("v(xdut.vint) v(xdut.vth) v(clk) v(up) v(dn) v(rst) v(comp)")
 
 # Iref is read from a 0 V source spliced between the reference and the core
 # in a copy of the top, because a drawn reference has no device names to probe.
+# The copy also gets the wire estimates of the schematic top.
 REFERENCE_INSTANCE = "xreference ibias iref "
+TOP_END = ".ends sokfoldslope"
 REFERENCE_PROBE = """
 meas tran iref_avg avg i(v.xdut.vprobe_iref) from=$&t_align to=$&t_done
+let iref_na = 1e9 * abs(iref_avg)
+echo "iref_na = $&iref_na"
+"""
+
+# The extracted macro is flat, so Iref is the drain current of the kit PMOS
+# devices that drive iref, which are the reference's output and nothing else.
+MACRO_PROBE = """
+let iref_out = {current}
+meas tran iref_avg avg iref_out from=$&t_align to=$&t_done
 let iref_na = 1e9 * abs(iref_avg)
 echo "iref_na = $&iref_na"
 """
@@ -58,16 +69,57 @@ def probed_top(root):
     if top.count(REFERENCE_INSTANCE) != 1:
         raise FrameError("sokfoldslope.sp must instantiate the reference exactly once "
                          f"as '{REFERENCE_INSTANCE}...'")
+    if top.count(TOP_END) != 1:
+        raise FrameError(f"sokfoldslope.sp must end its subcircuit once with '{TOP_END}'")
+    estimates = (root / "bench" / "wire_estimates.cir").read_text()
+    top = top.replace(TOP_END, estimates + TOP_END)
     return top.replace(REFERENCE_INSTANCE,
                        "vprobe_iref iref_probe iref 0\nxreference ibias iref_probe ")
 
 
-def build_deck(root, header, netlist, sensor_current, waves=None):
+def reference_outputs(netlist):
+    """Drain current vectors, signed into iref, of the PMOS devices on iref.
+
+    Reads the flat sokfoldslope subcircuit of an extracted netlist. A device
+    whose drain is on iref gives -id, one whose source is on iref gives +id.
+    """
+    inside = False
+    terms = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1] == "sokfoldslope"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX" and len(words) >= 6:
+            name, drain, _, source, _, model = words[:6]
+            if not model.startswith("sky130_fd_pr__pfet") or "iref" not in (drain, source):
+                continue
+            vector = f"@m.xdut.{name.lower()}.m{model}[id]"
+            terms.append(("-" if drain == "iref" else "+") + vector)
+    if not terms:
+        raise FrameError("the macro netlist has no PMOS device on iref")
+    return terms
+
+
+def build_deck(root, header, netlist, sensor_current, waves=None, macro=None):
+    """Deck of one frame. macro is the text of a flat extracted macro netlist,
+    or None for the schematic top over the blocks in the netlist."""
     body = (root / "bench" / "frame_circuit.cir").read_text()
     body = body.replace("$ROOT", str(root))
     if body.count(".endc") != 1:
         raise FrameError("frame_circuit.cir must hold exactly one .endc")
-    ending = REFERENCE_PROBE
+    if macro is None:
+        top = probed_top(root)
+        ending = REFERENCE_PROBE
+        saved = ".save i(v.xdut.vprobe_iref)"
+    else:
+        terms = reference_outputs(macro)
+        top = ""
+        ending = MACRO_PROBE.format(current=" ".join(terms))
+        saved = "\n".join(f".save {term[1:]}" for term in terms)
     if waves:
         ending += f"linearize\nwrdata {waves} {WAVES}\n"
     body = body.replace(".endc", ending + ".endc")
@@ -76,9 +128,9 @@ def build_deck(root, header, netlist, sensor_current, waves=None):
         f".include {header}",
         f".include {netlist}",
         f".param sensor_current={sensor_current!r}",
-        probed_top(root),
+        top,
         body,
-        ".save i(v.xdut.vprobe_iref)",
+        saved,
         ".end",
         "",
     ])
@@ -96,14 +148,14 @@ def progress(message):
             log.write(time.strftime("%H:%M:%S ") + message + "\n")
 
 
-def start_frame(root, folder, header, netlist, sensor_current):
+def start_frame(root, folder, header, netlist, sensor_current, macro=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     waves = os.environ.get("FRAME_WAVES")
     if waves:
         waves = str(pathlib.Path(waves) / f"{folder.name}_wave.txt")
     deck = folder / "frame.sp"
-    deck.write_text(build_deck(root, header, netlist, sensor_current, waves))
+    deck.write_text(build_deck(root, header, netlist, sensor_current, waves, macro))
     with open(folder / "frame.log", "w") as log:
         return subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
@@ -118,7 +170,7 @@ def check_sequencer_images(root):
             raise FrameError(f"no sequencer image {path}: run make rtl first")
 
 
-def run_frames(root, folder, header, netlist, currents):
+def run_frames(root, folder, header, netlist, currents, macro=None):
     """Run one frame a current at the same time and return their figures.
 
     A run that fails ends the others, so that a broken frame does not hold
@@ -128,7 +180,7 @@ def run_frames(root, folder, header, netlist, currents):
     processes = {}
     started = time.monotonic()
     for name, current in currents.items():
-        processes[name] = start_frame(root, folder / name, header, netlist, current)
+        processes[name] = start_frame(root, folder / name, header, netlist, current, macro)
         progress(f"{name} frame at {corner}, {current * 1e9:g} nA: started")
     figures = {}
     try:
@@ -158,9 +210,16 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     sensor_current = float(os.environ["SIGNOFF_ISENS"])
 
+    # --macro: the netlist holds the extracted macro in place of the blocks.
+    macro = None
+    if sys.argv[1:] == ["--macro"]:
+        macro = pathlib.Path(netlist).read_text()
+    elif sys.argv[1:]:
+        raise FrameError(f"unknown arguments {' '.join(sys.argv[1:])}")
+
     check_sequencer_images(root)
     runs = run_frames(root, folder, header, netlist,
-                      {"zero": 0.0, "signal": sensor_current})
+                      {"zero": 0.0, "signal": sensor_current}, macro)
     figures = combine_runs(runs["zero"], runs["signal"], sensor_current)
     for name, form in PRINTED:
         print(f"{name} = {form.format(figures[name])}")
