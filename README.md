@@ -93,7 +93,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (18 minutes on a clean clone while CI ran on the same eight cores) |
-| `make test` | builds the drawn core, reference and comparator, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | builds the drawn core, reference and comparator and the macro that holds them, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
@@ -111,11 +111,11 @@ The table lists where each part lives.
 | Folder | Contents |
 |---|---|
 | `analog/` | one subcircuit a block: potentiostat, reference, bridge, integrator, core, comparator, and the analog top `sokfoldslope` |
-| `layout/` | Magic Tcl scripts of the drawn core, reference and comparator (`make layout`), their shared helpers, and the script of their pictures |
+| `layout/` | Magic Tcl scripts of the drawn core, reference and comparator and of the analog macro that places them (`make layout`), their shared helpers, and the script of their pictures |
 | `rtl/` | `fold_sequencer` and its d_cosim wrapper |
 | `model/` | real-number model of the analog path and its conversion testbench |
 | `flow/` | the sequencer's design for the stock OpenROAD flow |
-| `bench/` | ngspice decks, one a bench, deck bodies of the command benches, and the sequencer's testbenches under `bench/logic/` |
+| `bench/` | ngspice decks, one a bench, deck bodies of the command benches, the wire estimates of the schematic top, and the sequencer's testbenches under `bench/logic/` |
 | `scripts/` | command benches (frame, model, model_frame, logic), their arithmetic, and the plot scripts |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
