@@ -78,9 +78,10 @@ $(BUILD)/layout/sokfoldslope.gds: layout/sokfoldslope.tcl layout/devices.tcl $(B
 # Pictures for the datasheet; the PNGs are committed, the GDS is not.
 # The comparator is tall and narrow, so its picture is drawn narrower.
 PICTURE_WIDTH_comparator := 480
+PICTURE_WIDTH_sokfoldslope := 700
 
-layout-picture: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
-	$(foreach name,$(LAYOUTS),$(KLAYOUT_PYTHON) layout/layout_png.py \
+layout-picture: $(BLOCKS) $(BUILD)/layout/sokfoldslope.gds
+	$(foreach name,$(LAYOUTS) sokfoldslope,$(KLAYOUT_PYTHON) layout/layout_png.py \
 	    $(BUILD)/layout/$(name).gds doc/$(name)_layout.png $(PICTURE_WIDTH_$(name)) &&) true
 
 # ---------------------------------------------------------------------------

@@ -69,7 +69,9 @@ it. They run at ngspice's default truncation tolerance, which XSPICE devices
 would otherwise tighten sevenfold (the design note on the frame testbench's
 runtime).
 
-Every row of the specification is met, and `signoff/pending` is empty. The
+Every row of the specification is met. `signoff/pending` holds only the rows
+of the drawn macro (`signoff/sokfoldslope_top.toml`), which wait for the drawn
+potentiostat. The
 datasheet gives the figures at every corner, the model's parameters and
 noise by source, and the reason for each design choice.
 
