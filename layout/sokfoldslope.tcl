@@ -29,26 +29,54 @@ set potentiostat_site {300.0 300.0}
 # Blocks: placement and ports
 # ---------------------------------------------------------------------------
 
-# Port labels of a drawn block, as net {x top} in the block's own um, taken
-# from the labels that are followed by a port line.
+# Port spines of a drawn block, as net {x low high} in the block's own um:
+# the metal2 spine under each label that is followed by a port line.
 proc block_ports {name} {
     set file [open ../$name/$name.mag]
     set text [read $file]
     close $file
     set unit 0.01
-    set ports [dict create]
+    set layer ""
+    set metal2 {}
+    set labels {}
     set last ""
     foreach line [split $text "\n"] {
         if {[regexp {^magscale (\d+) (\d+)} $line -> num den]} {
             set unit [expr {0.01 * $num / $den}]
-        } elseif {[regexp {^rlabel metal2 (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> x1 y1 x2 y2 net]} {
-            set last [list $net [expr {($x1 + $x2) * $unit / 2.0}] [expr {$y2 * $unit}]]
+        } elseif {[regexp {^<< (\S+) >>} $line -> layer]} {
+        } elseif {$layer eq "metal2" && [regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
+            lappend metal2 [list $x1 $y1 $x2 $y2]
+        }
+        if {[regexp {^rlabel metal2 (\S+) (\S+) (\S+) (\S+) \S+ (\S+)$} $line -> x1 y1 x2 y2 net]} {
+            set last [list $net $x1 $y1 $x2 $y2]
         } elseif {[string match "port *" $line] && $last ne ""} {
-            dict set ports [lindex $last 0] [lrange $last 1 2]
+            lappend labels $last
             set last ""
         } else {
             set last ""
         }
+    }
+
+    # Follow each spine from its label through the rectangles of its width.
+    set ports [dict create]
+    foreach label $labels {
+        lassign $label net x1 y1 x2 y2
+        set low $y1
+        set high $y2
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach r $metal2 {
+                lassign $r a b c d
+                if {$a == $x1 && $c == $x2 && $b <= $high && $d >= $low && ($b < $low || $d > $high)} {
+                    set low  [expr {min($low, $b)}]
+                    set high [expr {max($high, $d)}]
+                    set grown 1
+                }
+            }
+        }
+        dict set ports $net [list [expr {($x1 + $x2) * $unit / 2.0}] \
+                                  [expr {$low * $unit}] [expr {$high * $unit}]]
     }
     return $ports
 }
@@ -65,7 +93,7 @@ proc cell_extent {name} {
 # Places a cell so that its placed extent has its lower left corner at x y,
 # and returns what maps the cell's own points into the macro. Orientation v
 # turns the cell upside down, h mirrors it left to right.
-proc block_place {name orient x y} {
+proc block_place {name orient side x y} {
     lassign [cell_extent $name] x1 y1 x2 y2
     set w [expr {$x2 - $x1}]
     set h [expr {$y2 - $y1}]
@@ -75,7 +103,7 @@ proc block_place {name orient x y} {
     box 0 0 0 0
     getcell $name $orient child [grid $x1]um [grid $y1]um parent [grid $px]um [grid $py]um
     select clear
-    return [dict create orient $orient x1 $x1 y1 $y1 px $px py $py \
+    return [dict create orient $orient side $side x1 $x1 y1 $y1 px $px py $py \
                 extent [list $x [expr {$x + $w}] $y [expr {$y + $h}]]]
 }
 
@@ -159,14 +187,16 @@ proc net_y {net side} {
 # Placement
 # ---------------------------------------------------------------------------
 
-# The top row is turned upside down and the bottom row is upright, so that
-# every block has its port spines at the channel. The potentiostat and the
-# comparator are mirrored, so that all four groups of spines meet near x = 0.
-# The bottom row's spines sit clear of the top row's, because drops of the
-# two rows in one column would meet.
+# Every block has its port spines at the channel. The core is turned upside
+# down and the reference and comparator are upright, because their spines
+# end near their top edges. The potentiostat's spines reach down to its
+# bottom edge, so it stays upright above the channel. The potentiostat and
+# the comparator are mirrored, so that all four groups of spines meet near
+# x = 0. The lower row's spines sit clear of the upper row's, because drops
+# of the two rows in one column would meet.
 proc spine_span {ports place} {
     set xs {}
-    dict for {net point} $ports {lappend xs [lindex [mapped $place {*}$point] 0]}
+    dict for {net spine} $ports {lappend xs [lindex [mapped $place {*}[lrange $spine 0 1]] 0]}
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
@@ -176,7 +206,7 @@ set ports  [dict create]
 
 set core_ports [block_ports core]
 dict set ports core $core_ports
-dict set placed core [block_place core v 0.0 $top_y]
+dict set placed core [block_place core v top 0.0 $top_y]
 lassign [spine_span $core_ports [dict get $placed core]] core_left core_right
 
 set drawn_potentiostat [file exists ../potentiostat/potentiostat.mag]
@@ -185,7 +215,7 @@ if {$drawn_potentiostat} {
     set pot_x [expr {-$block_gap - ($x2 - $x1)}]
     set pot_ports [block_ports potentiostat]
     dict set ports potentiostat $pot_ports
-    dict set placed potentiostat [block_place potentiostat 180 $pot_x $top_y]
+    dict set placed potentiostat [block_place potentiostat h top $pot_x $top_y]
     lassign [spine_span $pot_ports [dict get $placed potentiostat]] pot_left pot_right
 } else {
     lassign $potentiostat_site site_w site_h
@@ -199,7 +229,7 @@ lassign [cell_extent reference] x1 y1 x2 y2
 set reference_ports [block_ports reference]
 dict set ports reference $reference_ports
 set reference_h [expr {$y2 - $y1}]
-dict set placed reference [block_place reference 0 [expr {$core_right + 2.0}] \
+dict set placed reference [block_place reference 0 bottom [expr {$core_right + 2.0}] \
     [expr {$channel_bottom - $row_gap - $reference_h}]]
 lassign [spine_span $reference_ports [dict get $placed reference]] reference_left reference_right
 
@@ -208,7 +238,7 @@ set comparator_ports [block_ports comparator]
 dict set ports comparator $comparator_ports
 set comparator_w [expr {$x2 - $x1}]
 set comparator_h [expr {$y2 - $y1}]
-dict set placed comparator [block_place comparator h \
+dict set placed comparator [block_place comparator h bottom \
     [expr {$pot_left - 2.0 - $comparator_w}] [expr {$channel_bottom - $row_gap - $comparator_h}]]
 
 # ---------------------------------------------------------------------------
@@ -300,9 +330,16 @@ proc reach {net x} {
 
 dict for {block place} $placed {
     if {![dict exists $ports $block]} {continue}
-    set side [expr {[dict get $place orient] in {v 180} ? "top" : "bottom"}]
+    set side [dict get $place side]
     foreach {port net} [dict get $block_nets $block] {
-        lassign [mapped $place {*}[dict get $ports $block $port]] px py
+        lassign [dict get $ports $block $port] sx low high
+        lassign [mapped $place $sx $low] px low_y
+        lassign [mapped $place $sx $high] px high_y
+        if {$side eq "top"} {
+            set py [expr {min($low_y, $high_y)}]
+        } else {
+            set py [expr {max($low_y, $high_y)}]
+        }
         set ty [net_y $net $side]
         if {$side eq "top"} {
             rect metal2 [expr {$px - $drop_width / 2}] $ty [expr {$px + $drop_width / 2}] [expr {$py + 0.5}]
