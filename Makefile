@@ -53,7 +53,7 @@ MAGIC          ?= magic
 MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
-LAYOUTS := core reference comparator
+LAYOUTS := core reference comparator potentiostat
 BLOCKS  := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
 layout: $(BLOCKS) $(BUILD)/layout/sokfoldslope.gds
