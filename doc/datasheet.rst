@@ -1162,14 +1162,16 @@ by inp) caught by LVS. The comparator measures 8,049 um2
 
 The macro (``layout/sokfoldslope.tcl``) places the drawn blocks around one
 horizontal routing channel and wires them by hand in the script. The core
-and the potentiostat form the upper row and are turned upside down, the
-reference and the comparator form the lower row, and the potentiostat and
-the comparator are mirrored. Every block then has its metal2 port spines at
-the channel, and the four groups of spines meet near one point, so the nets
-between blocks are a few tens of um long. The spines of the lower row sit
-beside those of the upper row and never below them, because drops of the
-two rows in one column would meet. Each spine continues on metal2 into the
-channel and joins its net's metal3 track there.
+and the potentiostat form the upper row, the reference and the comparator
+form the lower row, and the potentiostat and the comparator are mirrored.
+The core is turned upside down, because its port spines end near its top
+edge, while the potentiostat's spines reach down to its bottom edge and it
+stays upright. Every block then has its metal2 port spines at the channel,
+and the four groups of spines meet near one point, so the nets between
+blocks are a few tens of um long. The spines of the lower row sit beside
+those of the upper row and never below them, because drops of the two rows
+in one column would meet. Each spine continues on metal2 from its end
+nearest the channel and joins its net's metal3 track there.
 
 The channel holds, from the bottom, a 3 um vss strap, the bias and divider
 nets, the sensitive nets (vth, vint, iref, isns and we) each with a vss
@@ -1202,8 +1204,10 @@ gives the pins.
      - right
      - metal3
 
-The table gives the area of each part. The macro measures 634.5 by
-721.8 um (458,000 um2), of which the channel takes 634.5 by 35.4 um.
+The table gives the area of each part. The macro measures 787.3 by
+835.6 um (657,860 um2), of which the channel takes 787.3 by 35.4 um. The
+lower left corner below the potentiostat holds only the comparator, so about
+a fifth of the macro is empty.
 
 .. list-table::
    :header-rows: 1
@@ -1211,42 +1215,54 @@ The table gives the area of each part. The macro measures 634.5 by
    * - Part
      - Size (um)
      - Area (um2)
-   * - core
-     - 326.5 by 127.0
-     - 41,451
+   * - potentiostat
+     - 452.8 by 413.8
+     - 187,332
    * - reference
      - 277.5 by 378.4
      - 105,017
+   * - core
+     - 326.5 by 127.0
+     - 41,451
    * - comparator
      - 70.2 by 114.7
      - 8,049
-   * - potentiostat site
-     - 300.0 by 300.0
-     - 90,000
    * - driver row
      - 12.9 by 2.7
      - 35
 
-The potentiostat is not drawn yet. The script keeps a site of 300 by 300 um
-for it left of the core, and ends vpol, we, isns and ib_pot at the edge of
-that site, so ``signoff run signoff/sokfoldslope_top.toml`` fails LVS and its
-frame row, which stand in the pending list. With the potentiostat left out
-of the schematic (a scratch copy of the top), the macro extracted with DRC
-clean in KLayout and Magic, an LVS match and a LEF that passes signoff's lef
-group, and the planted fault (isns and iref exchanged where they enter the
-core) failed that LVS. In the extraction, no sensitive net couples more than
-0.6 fF to a clock or switch drive (vint to rst_sw, most of it inside the
-core).
+``signoff run signoff/sokfoldslope_top.toml`` ends with SIGNOFF PASS in
+3.3 minutes: DRC clean in KLayout and Magic, an LVS match against the
+schematic top with the leaf schematics and the kit's cells, a LEF that
+passes signoff's lef group, the frame row met on the extracted macro, and
+its planted fault (isns and iref exchanged where they enter the core)
+caught by LVS. In the extraction, no sensitive net couples more than 0.6 fF
+to a clock or switch drive (vint to rst_sw, most of it inside the core).
 
 The frame row of the macro is the short frame at 4 nA after its zero-current
 frame at tt_27C_1v80, within ±2 LSB. The frame bench runs on the flat
 extracted netlist with ``--macro`` and reads Iref as the drain current of the
 kit PMOS devices whose drain or source lies on iref, which in the macro is
-the reference's output device alone. A scratch run of ``python3
-scripts/frame_bench.py --macro`` at tt_27C_1v80, on the extracted macro with
-the schematic potentiostat added to its netlist, gave counts of 3 and 99, an
-ideal of 96.016, an error of -0.016 LSB and Iref of 5.332 nA. The two frames
-ran side by side in 4.8 minutes.
+the reference's output device alone. The table gives the figures of that
+run on the extracted macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Count of the zero-current frame (N0)
+     - 3
+   * - Count at 4 nA
+     - 99
+   * - Ideal code, 128 Is / Iref
+     - 96.014
+   * - Error
+     - -0.014 LSB
+   * - Iref
+     - 5.333 nA
+   * - Supply current
+     - 30.2 uA
 
 .. image:: sokfoldslope_layout.png
 

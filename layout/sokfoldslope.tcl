@@ -5,9 +5,7 @@
 source [file join [file dirname [info script]] devices.tcl]
 start_layout sokfoldslope
 
-foreach block {core reference comparator potentiostat} {
-    if {[file exists ../$block/$block.mag]} {addpath ../$block}
-}
+foreach block {core reference comparator potentiostat} {addpath ../$block}
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 
 # ---------------------------------------------------------------------------
@@ -21,9 +19,6 @@ set drop_width  0.3
 set row_gap     2.0
 set block_gap   4.0
 set edge_margin 2.0
-
-# Site kept for the potentiostat until its drawn view exists
-set potentiostat_site {300.0 300.0}
 
 # ---------------------------------------------------------------------------
 # Blocks: placement and ports
@@ -209,21 +204,11 @@ dict set ports core $core_ports
 dict set placed core [block_place core v top 0.0 $top_y]
 lassign [spine_span $core_ports [dict get $placed core]] core_left core_right
 
-set drawn_potentiostat [file exists ../potentiostat/potentiostat.mag]
-if {$drawn_potentiostat} {
-    lassign [cell_extent potentiostat] x1 y1 x2 y2
-    set pot_x [expr {-$block_gap - ($x2 - $x1)}]
-    set pot_ports [block_ports potentiostat]
-    dict set ports potentiostat $pot_ports
-    dict set placed potentiostat [block_place potentiostat h top $pot_x $top_y]
-    lassign [spine_span $pot_ports [dict get $placed potentiostat]] pot_left pot_right
-} else {
-    lassign $potentiostat_site site_w site_h
-    set pot_x [expr {-$block_gap - $site_w}]
-    dict set placed potentiostat [dict create extent \
-        [list $pot_x -$block_gap $top_y [expr {$top_y + $site_h}]]]
-    set pot_left [expr {-$block_gap - 30.0}]
-}
+lassign [cell_extent potentiostat] x1 y1 x2 y2
+set pot_ports [block_ports potentiostat]
+dict set ports potentiostat $pot_ports
+dict set placed potentiostat [block_place potentiostat h top [expr {-$block_gap - ($x2 - $x1)}] $top_y]
+lassign [spine_span $pot_ports [dict get $placed potentiostat]] pot_left pot_right
 
 lassign [cell_extent reference] x1 y1 x2 y2
 set reference_ports [block_ports reference]
@@ -329,7 +314,6 @@ proc reach {net x} {
 }
 
 dict for {block place} $placed {
-    if {![dict exists $ports $block]} {continue}
     set side [dict get $place side]
     foreach {port net} [dict get $block_nets $block] {
         lassign [dict get $ports $block $port] sx low high
@@ -359,11 +343,6 @@ foreach pin $pins {
     rect metal2 [expr {$px - 0.13}] [expr {min($py, $ty)}] [expr {$px + 0.13}] [expr {max($py, $ty)}]
     via2_at $px $ty
     reach $net $px
-}
-
-# The potentiostat's nets run to the edge of its site while it is not drawn.
-if {!$drawn_potentiostat} {
-    foreach net {vpol we isns ib_pot} {reach $net [expr {-$block_gap - 10.0}]}
 }
 
 # ---------------------------------------------------------------------------

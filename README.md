@@ -69,9 +69,7 @@ it. They run at ngspice's default truncation tolerance, which XSPICE devices
 would otherwise tighten sevenfold (the design note on the frame testbench's
 runtime).
 
-Every row of the specification is met. `signoff/pending` holds only the rows
-of the drawn macro (`signoff/sokfoldslope_top.toml`), which wait for the drawn
-potentiostat. The
+Every row of the specification is met, and `signoff/pending` is empty. The
 datasheet gives the figures at every corner, the model's parameters and
 noise by source, and the reason for each design choice.
 
@@ -85,6 +83,16 @@ signoff/NAME.toml`).
 | core | 41,451 um2 | 35 | integrator loop phase margin 55.4 deg (45 deg) |
 | reference | 105,017 um2 | 151 | Iref at mean - 3 sigma of 30 samples, ibias 2 % low: 5.095 nA (5.0003 nA) |
 | comparator | 8,049 um2 | 41 | 0 wrong decisions (0), delay 101.2 ns (250 ns) |
+
+The analog macro places the drawn core, reference, comparator and
+potentiostat and the kit's driver cells, and has a configuration of its own,
+`signoff/sokfoldslope_top.toml`, which checks DRC, LVS against the schematic
+top, the LEF abstract and one short frame pair at 4 nA and tt_27C_1v80 on the
+whole extracted macro. One run of `signoff run signoff/sokfoldslope_top.toml`
+after `make layout`, outside CI, ended with SIGNOFF PASS in 3.3 minutes. The
+macro measures 787.3 by 835.6 um and extracts as 529 devices, and the frame
+had an error of -0.014 LSB (±2 LSB). The datasheet, section 9.1, has its
+pins and areas.
 
 ## 3 Use
 
