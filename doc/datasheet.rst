@@ -1205,7 +1205,7 @@ gives the pins.
      - metal3
 
 The table gives the area of each part. The macro measures 787.3 by
-835.6 um (657,860 um2), of which the channel takes 787.3 by 35.4 um. The
+835.1 um (657,470 um2), of which the channel takes 787.3 by 35.4 um. The
 lower left corner below the potentiostat holds only the comparator, so about
 a fifth of the macro is empty.
 
@@ -1216,8 +1216,8 @@ a fifth of the macro is empty.
      - Size (um)
      - Area (um2)
    * - potentiostat
-     - 452.8 by 413.8
-     - 187,332
+     - 452.8 by 413.3
+     - 187,106
    * - reference
      - 277.5 by 378.4
      - 105,017
@@ -1232,7 +1232,7 @@ a fifth of the macro is empty.
      - 35
 
 ``signoff run signoff/sokfoldslope_top.toml`` ends with SIGNOFF PASS in
-3.3 minutes: DRC clean in KLayout and Magic, an LVS match against the
+3.4 minutes: DRC clean in KLayout and Magic, an LVS match against the
 schematic top with the leaf schematics and the kit's cells, a LEF that
 passes signoff's lef group, the frame row met on the extracted macro, and
 its planted fault (isns and iref exchanged where they enter the core)
@@ -1244,7 +1244,9 @@ frame at tt_27C_1v80, within ±2 LSB. The frame bench runs on the flat
 extracted netlist with ``--macro`` and reads Iref as the drain current of the
 kit PMOS devices whose drain or source lies on iref, which in the macro is
 the reference's output device alone. The table gives the figures of that
-run on the extracted macro.
+run on the extracted macro. The zero-current frame ends one count lower than
+on the extracted blocks with the schematic top (3), so the error sits near
++1 LSB and shows mostly quantisation.
 
 .. list-table::
    :header-rows: 1
@@ -1252,13 +1254,13 @@ run on the extracted macro.
    * - Figure
      - Value
    * - Count of the zero-current frame (N0)
-     - 3
+     - 2
    * - Count at 4 nA
      - 99
    * - Ideal code, 128 Is / Iref
      - 96.014
    * - Error
-     - -0.014 LSB
+     - +0.986 LSB
    * - Iref
      - 5.333 nA
    * - Supply current

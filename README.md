@@ -89,9 +89,9 @@ potentiostat and the kit's driver cells, and has a configuration of its own,
 `signoff/sokfoldslope_top.toml`, which checks DRC, LVS against the schematic
 top, the LEF abstract and one short frame pair at 4 nA and tt_27C_1v80 on the
 whole extracted macro. One run of `signoff run signoff/sokfoldslope_top.toml`
-after `make layout`, outside CI, ended with SIGNOFF PASS in 3.3 minutes. The
-macro measures 787.3 by 835.6 um and extracts as 529 devices, and the frame
-had an error of -0.014 LSB (±2 LSB). The datasheet, section 9.1, has its
+after `make layout`, outside CI, ended with SIGNOFF PASS in 3.4 minutes. The
+macro measures 787.3 by 835.1 um and extracts as 529 devices, and the frame
+had an error of +0.986 LSB (±2 LSB). The datasheet, section 9.1, has its
 pins and areas.
 
 ## 3 Use
