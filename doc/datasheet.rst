@@ -1244,9 +1244,9 @@ frame at tt_27C_1v80, within ±2 LSB. The frame bench runs on the flat
 extracted netlist with ``--macro`` and reads Iref as the drain current of the
 kit PMOS devices whose drain or source lies on iref, which in the macro is
 the reference's output device alone. The table gives the figures of that
-run on the extracted macro. The zero-current frame ends one count lower than
-on the extracted blocks with the schematic top (3), so the error sits near
-+1 LSB and shows mostly quantisation.
+run on the extracted macro. The zero-current frame ends at 2, one count below
+a run of the macro before the potentiostat's regulator units changed, so
+the error sits near +1 LSB and shows mostly quantisation.
 
 .. list-table::
    :header-rows: 1
