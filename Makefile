@@ -14,9 +14,9 @@ ISENS    ?= 4e-9
 SHORT_FOLDS       := 2
 SHORT_FOLD_CLOCKS := 64
 
-.PHONY: all rtl unit sim test settling logic layout layout-picture plots clean
+.PHONY: all rtl netlists unit sim test settling logic layout layout-picture plots clean
 
-all: rtl layout
+all: rtl netlists layout
 
 # ---------------------------------------------------------------------------
 # d_cosim models of the fold sequencer
@@ -35,6 +35,17 @@ $(BUILD)/rtl/fold_sequencer_full.vvp: $(RTL)
 	$(IVERILOG) -g2012 -Wall -s fold_sequencer_cosim -o $@ $(RTL)
 
 # ---------------------------------------------------------------------------
+# Schematic top with its wire estimates, for the zero_frame deck
+# ---------------------------------------------------------------------------
+
+netlists: $(BUILD)/bench/sokfoldslope.sp
+
+$(BUILD)/bench/sokfoldslope.sp: analog/sokfoldslope.sp bench/wire_estimates.cir
+	mkdir -p $(@D)
+	awk '/^\.ends sokfoldslope/ {while ((getline line < "bench/wire_estimates.cir") > 0) print line} {print}' \
+	    $< > $@
+
+# ---------------------------------------------------------------------------
 # Drawn blocks
 # ---------------------------------------------------------------------------
 
@@ -43,8 +54,9 @@ MAGICRC        := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 
 LAYOUTS := core reference comparator potentiostat
+BLOCKS  := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+layout: $(BLOCKS) $(BUILD)/layout/sokfoldslope.gds
 
 # Magic's log goes to build/layout/NAME.log and is shown only on failure.
 # A run that stops early leaves no GDS, so the GDS is removed first and
@@ -55,12 +67,21 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/devices.tcl
 	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
 	    && test -s $@ || { cat $(@D)/$*.log; echo "Magic failed to draw $*"; exit 1; }
 
+# The macro reads the blocks' saved views, and writes its LEF beside its GDS.
+$(BUILD)/layout/sokfoldslope.gds: layout/sokfoldslope.tcl layout/devices.tcl $(BLOCKS)
+	@mkdir -p $(@D) && rm -f $@ $(@D)/sokfoldslope.lef
+	@echo "Assembling sokfoldslope in Magic (log in $(@D)/sokfoldslope.log)"
+	@$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/sokfoldslope.log 2>&1 \
+	    && test -s $@ && test -s $(@D)/sokfoldslope.lef \
+	    || { cat $(@D)/sokfoldslope.log; echo "Magic failed to assemble sokfoldslope"; exit 1; }
+
 # Pictures for the datasheet; the PNGs are committed, the GDS is not.
 # The comparator is tall and narrow, so its picture is drawn narrower.
 PICTURE_WIDTH_comparator := 480
+PICTURE_WIDTH_sokfoldslope := 700
 
-layout-picture: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
-	$(foreach name,$(LAYOUTS),$(KLAYOUT_PYTHON) layout/layout_png.py \
+layout-picture: $(BLOCKS) $(BUILD)/layout/sokfoldslope.gds
+	$(foreach name,$(LAYOUTS) sokfoldslope,$(KLAYOUT_PYTHON) layout/layout_png.py \
 	    $(BUILD)/layout/$(name).gds doc/$(name)_layout.png $(PICTURE_WIDTH_$(name)) &&) true
 
 # ---------------------------------------------------------------------------
@@ -75,7 +96,7 @@ unit:
 # followed meanwhile, and its waveforms are kept for the datasheet's plot.
 SIM_DIR := $(BUILD)/sim
 
-sim: rtl layout
+sim: rtl netlists layout
 	@rm -rf $(SIM_DIR) && mkdir -p $(SIM_DIR) && touch $(SIM_DIR)/progress.log
 	@echo "Short frame at $(CORNER), $(ISENS) A: zero-current and signal frames on transistors, several minutes"
 	@FRAME_PROGRESS=$(abspath $(SIM_DIR))/progress.log FRAME_WAVES=$(abspath $(SIM_DIR)) \
@@ -84,7 +105,7 @@ sim: rtl layout
 	    tail -n +1 -f --pid=$$pid $(SIM_DIR)/progress.log; \
 	    wait $$pid; status=$$?; cat $(SIM_DIR)/signoff.log; exit $$status
 
-test: rtl layout unit
+test: rtl netlists layout unit
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \
@@ -98,7 +119,7 @@ test: rtl layout unit
 POTENTIOSTAT_RUN := $(BUILD)/signoff/sokfoldslope.sim.potentiostat_ac/spec/potentiostat_ac/tt_27C_1v80
 MODEL_RUN        := $(BUILD)/signoff/sokfoldslope.sim.model/spec/model/ss_0C_1v71/model
 
-plots: rtl layout
+plots: rtl netlists layout
 	$(MAKE) sim CORNER=tt_27C_1v80 ISENS=4e-9
 	$(PYTHON) scripts/plot_frame.py $(SIM_DIR)/signal_wave.txt doc/frame_waves.png
 	signoff sim signoff/sokfoldslope.toml potentiostat_ac --corner tt_27C_1v80

@@ -1277,6 +1277,117 @@ extracted potentiostat, ``signoff sim signoff/sokfoldslope.toml leakage
 6.1 to 56.6 fA against 100 fA, above the 37.1 fA of the CI run because the
 mismatch draws follow the netlist.
 
+9.1 Analog macro
+----------------
+
+The macro (``layout/sokfoldslope.tcl``) places the drawn blocks around one
+horizontal routing channel and wires them by hand in the script. The core
+and the potentiostat form the upper row, the reference and the comparator
+form the lower row, and the potentiostat and the comparator are mirrored.
+The core is turned upside down, because its port spines end near its top
+edge, while the potentiostat's spines reach down to its bottom edge and it
+stays upright. Every block then has its metal2 port spines at the channel,
+and the four groups of spines meet near one point, so the nets between
+blocks are a few tens of um long. The spines of the lower row sit beside
+those of the upper row and never below them, because drops of the two rows
+in one column would meet. Each spine continues on metal2 from its end
+nearest the channel and joins its net's metal3 track there.
+
+The channel holds, from the bottom, a 3 um vss strap, the bias and divider
+nets, the sensitive nets (vth, vint, iref, isns and we) each with a vss
+shield track on both sides, vpol, a 3 um vdd strap, the clock and switch
+drives and a second vss strap. The vdd strap lies between the sensitive nets
+and the drives, so the two groups only cross at right angles where a drop
+passes a track. Two metal2 bars at the ends of the channel tie the shields
+to both vss straps. The kit's driver cells (clkbuf_2, buf_2, three buf_1 and
+three inv_1 between two tapvpwrvgnd_1) stand in one row on the vdd strap,
+right of the reference's spines. The macro is built by ``make layout`` after
+the blocks, and Magic writes its GDS and its LEF abstract (``lef write
+sokfoldslope -hide``) into build/layout/.
+
+Every port lies on a metal3 track that ends at the macro's edge. The table
+gives the pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Layer
+   * - vdd, vss
+     - left, on the 3 um straps
+     - metal3
+   * - vpol, we, ibias
+     - left
+     - metal3
+   * - clk, up, dn, rst, comp
+     - right
+     - metal3
+
+The table gives the area of each part. The macro measures 787.3 by
+835.1 um (657,470 um2), of which the channel takes 787.3 by 35.4 um. The
+lower left corner below the potentiostat holds only the comparator, so about
+a fifth of the macro is empty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size (um)
+     - Area (um2)
+   * - potentiostat
+     - 452.8 by 413.3
+     - 187,106
+   * - reference
+     - 277.5 by 378.4
+     - 105,017
+   * - core
+     - 326.5 by 127.0
+     - 41,451
+   * - comparator
+     - 70.2 by 114.7
+     - 8,049
+   * - driver row
+     - 12.9 by 2.7
+     - 35
+
+``signoff run signoff/sokfoldslope_top.toml`` ends with SIGNOFF PASS in
+3.4 minutes: DRC clean in KLayout and Magic, an LVS match against the
+schematic top with the leaf schematics and the kit's cells, a LEF that
+passes signoff's lef group, the frame row met on the extracted macro, and
+its planted fault (isns and iref exchanged where they enter the core)
+caught by LVS. In the extraction, no sensitive net couples more than 0.6 fF
+to a clock or switch drive (vint to rst_sw, most of it inside the core).
+
+The frame row of the macro is the short frame at 4 nA after its zero-current
+frame at tt_27C_1v80, within ±2 LSB. The frame bench runs on the flat
+extracted netlist with ``--macro`` and reads Iref as the drain current of the
+kit PMOS devices whose drain or source lies on iref, which in the macro is
+the reference's output device alone. The table gives the figures of that
+run on the extracted macro. The zero-current frame ends at 2, one count below
+a run of the macro before the potentiostat's regulator units changed, so
+the error sits near +1 LSB and shows mostly quantisation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Count of the zero-current frame (N0)
+     - 2
+   * - Count at 4 nA
+     - 99
+   * - Ideal code, 128 Is / Iref
+     - 96.014
+   * - Error
+     - +0.986 LSB
+   * - Iref
+     - 5.333 nA
+   * - Supply current
+     - 30.2 uA
+
+.. image:: sokfoldslope_layout.png
+
 10 Design choices
 =================
 
