@@ -84,9 +84,33 @@ sim: rtl layout
 	    tail -n +1 -f --pid=$$pid $(SIM_DIR)/progress.log; \
 	    wait $$pid; status=$$?; cat $(SIM_DIR)/signoff.log; exit $$status
 
+# Every configuration runs at once with its own log, and the logs are printed
+# whole in the order of CONFIGS once all have ended. The converter's frames
+# take most of the run, so its configuration gets every core and each of the
+# others two. A log's last change marks the end of its run.
+CORES                   ?= $(shell nproc)
+TEST_LOGS               := $(BUILD)/test
+TEST_CORES              ?= 2
+TEST_CORES_sokfoldslope ?= $(CORES)
+test_name                = $(basename $(notdir $(1)))
+test_cores               = $(or $(TEST_CORES_$(call test_name,$(1))),$(TEST_CORES))
+
+# Background jobs of a non-interactive shell ignore SIGINT, so the trap ends
+# every run when make is interrupted.
 test: rtl layout unit
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
+	@echo "Running $(CONFIGS) at once, logs in $(TEST_LOGS)"
+	@start=$$(date +%s); pids=""; \
+	trap 'kill $$pids 2>/dev/null; exit 1' INT TERM HUP; \
+	$(foreach config,$(CONFIGS),signoff run $(config) -j $(call test_cores,$(config)) \
+	    > $(TEST_LOGS)/$(call test_name,$(config)).log 2>&1 & pids="$$pids $$!"; ) \
+	status=0; codes=""; for pid in $$pids; do \
+	    wait $$pid; code=$$?; codes="$$codes $$code"; [ $$code -eq 0 ] || status=1; \
+	done; \
+	set -- $$codes; for config in $(CONFIGS); do \
+	    log=$(TEST_LOGS)/$$(basename $$config .toml).log; \
+	    echo "=== $$config: exit $$1 after $$(( $$(stat -c %Y $$log) - start )) s"; \
+	    cat $$log; shift; \
 	done; \
 	echo "Pending (signoff/pending):"; cat signoff/pending; \
 	exit $$status

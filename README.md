@@ -93,7 +93,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (18 minutes on a clean clone while CI ran on the same eight cores) |
-| `make test` | builds the drawn core, reference and comparator, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | builds the sequencer's models and the drawn core, reference and comparator and runs the unit tests, then starts `signoff run` on every configuration in `signoff/` at once, the converter's on every core and each of the others on two. Each run logs to `build/test/NAME.log`, and once all have ended the logs are printed whole in name order, each after a line with its exit status and wall time, followed by the pending list. It fails if any configuration fails |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
