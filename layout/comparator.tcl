@@ -51,10 +51,10 @@ set rows [list \
     [list $md $mt $mt $mb $mt $md] \
     [list $pd $pa $pb $pb $pa $pa_ $pb_ $pb_ $pa_ $pd] \
     [list $ld \
-          {nfet_01v8_lvt 0.8 4 pre_n pre_p vss vss} \
-          {nfet_01v8_lvt 1 4 pre_p pre_p vss vss} \
-          {nfet_01v8_lvt 1 4 pre_n vss pre_n vss} \
-          {nfet_01v8_lvt 0.8 4 pre_p vss pre_n vss} \
+          {nfet_01v8_lvt 0.8 4 pre_p pre_n vss vss} \
+          {nfet_01v8_lvt 1 4 pre_n pre_n vss vss} \
+          {nfet_01v8_lvt 1 4 pre_p vss pre_p vss} \
+          {nfet_01v8_lvt 0.8 4 pre_n vss pre_p vss} \
           $ld] \
     [list {pfet_01v8 1.5 0.15 lat_p set_b vdd vdd} \
           $sd \
@@ -123,11 +123,9 @@ for {set r 0} {$r < [llength $rows]} {incr r} {
     lappend row_width $width
 }
 
-# The two StrongARM rows are centred on one axis, and the others start at
-# its left end, next to the spines.
-set latch_rows {3 4}
+# Every row is centred on one axis, so that the matched rows mirror about it.
 set axis 0.0
-foreach r $latch_rows {set axis [expr {max($axis, [lindex $row_width $r] / 2.0)}]}
+foreach width $row_width {set axis [expr {max($axis, $width / 2.0)}]}
 
 # ---------------------------------------------------------------------------
 # Channels: tracks for the gates of the row below and the diffusions and
@@ -154,13 +152,26 @@ for {set r 0} {$r <= $nrows} {incr r} {
 
 # Both sides of the comparator are routed alike, because a clock track
 # beside one latch node alone gave the extracted latch an offset of 2 to 5 mV
-# at the input. Every track and spine of a pair net has a full-length rail or
-# vss shield on both sides, also at the edges of a channel, and the two nets
-# of a pair get tracks and spines of the same length.
+# at the input. Every track of a pair net has a full-length rail or vss
+# shield on both sides, also at the edges of a channel, and the two nets of
+# a pair are wired as mirror images.
 set pairs {inp inn pre_p pre_n mid_p mid_n lat_p lat_n}
+
+# Ports, pbias and clk_d run on spines left of the rows. Every other net
+# stays inside the rows, on short tracks joined by metal2 risers, because
+# spines across the whole block gave the latch nodes about 43 fF each. clk_d
+# keeps a spine, because its risers through the logic rows found no free
+# axis and coupled more to one latch node than to the other.
+set ports  {inp inn clk out ibias vdd vss}
+set spined [concat $ports pbias clk_d]
 
 proc rail {net} {
     return [expr {$net eq "vss" || $net eq "vdd"}]
+}
+
+proc spined {net} {
+    global spined
+    return [expr {[lsearch $spined $net] >= 0}]
 }
 
 proc shielded {net previous} {
@@ -176,6 +187,83 @@ proc partner {net} {
     return [lindex $pairs [expr {$index ^ 1}]]
 }
 
+# The ring contact sits at the left of the ring, so a unit right of the axis
+# takes it at the right, which keeps the matched rows mirrored.
+proc contact {entry name cx} {
+    global axis
+    lassign [dict get $entry $name] px py
+    lassign [dict get $entry extent] x1 y1 x2 y2
+    if {$name eq "ring" && $cx + ($x1 + $x2) / 2.0 > $axis} {set px [expr {$x1 + $x2 - $px}]}
+    return [list [expr {$cx + $px}] $py]
+}
+
+# x of the pins of each net in each channel, before the rows get their y
+set row_x1 {}
+set pin_x [dict create]
+for {set r 0} {$r < $nrows} {incr r} {
+    set x [expr {$axis - [lindex $row_width $r] / 2.0}]
+    lappend row_x1 $x
+    foreach unit [lindex $rows $r] entry [lindex $row_units $r] {
+        lassign $unit model w l gate left right ring
+        lassign [dict get $entry extent] x1 y1 x2 y2
+        set cx [expr {$x - $x1}]
+        set below [expr {$r + 1}]
+        foreach {name net part channel} [list gate $gate gate $r left $left diff $below \
+                                              right $right diff $below ring $ring diff $below] {
+            dict lappend pin_x "$channel $part $net" [lindex [contact $entry $name $cx] 0]
+        }
+        set x [expr {$x + ($x2 - $x1) + $device_gap}]
+    }
+}
+
+# The two nets of a pair share one track where each keeps to its own half.
+set mirrored {pre_p pre_n mid_p mid_n lat_p lat_n set_b reset_b}
+
+proc mirror_of {net} {
+    global mirrored
+    set index [lsearch $mirrored $net]
+    if {$index < 0} {return $net}
+    return [lindex $mirrored [expr {$index ^ 1}]]
+}
+
+proc half {channel part net} {
+    global pin_x axis
+    set xs [dict get $pin_x "$channel $part $net"]
+    if {[tcl::mathfunc::max {*}$xs] < $axis - 1.0} {return left}
+    if {[tcl::mathfunc::min {*}$xs] > $axis + 1.0} {return right}
+    return both
+}
+
+# The two tracks of a pair that spans both halves swap their order from one
+# channel to the next, so that neither net gets the longer stubs throughout.
+proc slots {channel part nets} {
+    if {$channel % 2} {
+        set swapped {}
+        foreach net $nets {
+            set other [partner $net]
+            if {$other ne $net && [lsearch $nets $other] >= 0} {set net $other}
+            lappend swapped $net
+        }
+        set nets $swapped
+    }
+    set slots {}
+    set taken {}
+    foreach net $nets {
+        if {[lsearch $taken $net] >= 0} {continue}
+        set other [mirror_of $net]
+        if {$other ne $net && [lsearch $nets $other] >= 0 &&
+            [half $channel $part $net] ne "both" &&
+            [half $channel $part $net] ne [half $channel $part $other]} {
+            lappend slots [list $net $other]
+            lappend taken $net $other
+        } else {
+            lappend slots [list $net]
+            lappend taken $net
+        }
+    }
+    return $slots
+}
+
 set y 0.0
 set row_y {}
 set gate_track {}
@@ -183,20 +271,23 @@ set diff_track {}
 set shield_track {}
 for {set r 0} {$r <= $nrows} {incr r} {
     set order {}
-    foreach net [lindex $diff_nets $r] {lappend order diff $net}
-    foreach net [lindex $gate_nets $r] {lappend order gate $net}
+    foreach slot [slots $r diff [lindex $diff_nets $r]] {lappend order diff $slot}
+    foreach slot [slots $r gate [lindex $gate_nets $r]] {lappend order gate $slot}
     set diffs [dict create]
     set gates [dict create]
     set shields {}
     set previous edge
     set y [expr {$y - $channel_gap}]
-    foreach {part net} [concat $order {none edge}] {
+    foreach {part slot} [concat $order {none edge}] {
+        set net [lindex $slot 0]
         if {[shielded $net $previous]} {
             lappend shields $y
             set y [expr {$y - $track_pitch}]
         }
         if {$part eq "none"} {break}
-        if {$part eq "diff"} {dict set diffs $net $y} else {dict set gates $net $y}
+        foreach net $slot {
+            if {$part eq "diff"} {dict set diffs $net $y} else {dict set gates $net $y}
+        }
         set previous $net
         set y [expr {$y - $track_pitch}]
     }
@@ -218,12 +309,9 @@ for {set r 0} {$r <= $nrows} {incr r} {
 # pin: net x y channel kind. Gates rise to the channel above their row;
 # diffusions and rings fall to the channel below.
 set pins {}
-set row_x1 {}
 set row_x2 {}
 for {set r 0} {$r < $nrows} {incr r} {
-    set x 0.0
-    if {[lsearch $latch_rows $r] >= 0} {set x [expr {$axis - [lindex $row_width $r] / 2.0}]}
-    lappend row_x1 $x
+    set x [lindex $row_x1 $r]
     set yr [lindex $row_y $r]
     foreach unit [lindex $rows $r] entry [lindex $row_units $r] {
         lassign $unit model w l gate left right ring
@@ -233,8 +321,8 @@ for {set r 0} {$r < $nrows} {incr r} {
         set below [expr {$r + 1}]
         foreach {name net kind channel} [list gate $gate gate $r left $left diff $below \
                                               right $right diff $below ring $ring ring $below] {
-            lassign [dict get $entry $name] px py
-            lappend pins [list $net [expr {$cx + $px}] [expr {$yr + $py}] $channel $kind]
+            lassign [contact $entry $name $cx] px py
+            lappend pins [list $net $px [expr {$yr + $py}] $channel $kind]
         }
         set x [expr {$x + ($x2 - $x1) + $device_gap}]
     }
@@ -257,12 +345,12 @@ foreach well $wells {
 # Stubs on metal2 from each pin to its track on metal3
 # ---------------------------------------------------------------------------
 
-set track_end [dict create]
-set channel_x2 {}
-for {set r 0} {$r <= $nrows} {incr r} {lappend channel_x2 0.0}
+# track: "channel y net" -> its net, and the x of every via on it
+set tracks [dict create]
+set track_xs [dict create]
+set metal2 {}
 foreach pin $pins {
     lassign $pin net px py channel kind
-    lset channel_x2 $channel [expr {max([lindex $channel_x2 $channel], $px + 0.3)}]
     if {$kind eq "gate"} {
         set ty [dict get [lindex $gate_track $channel] $net]
         via1_gate_at $px $py
@@ -276,37 +364,155 @@ foreach pin $pins {
     rect metal2 [expr {$px - $stub_width / 2}] [expr {min($py, $ty)}] \
                 [expr {$px + $stub_width / 2}] [expr {max($py, $ty)}]
     via2_at $px $ty
-    set key "$channel $ty"
-    if {![dict exists $track_end $key] || [lindex [dict get $track_end $key] 1] < $px} {
-        dict set track_end $key [list $net $px $kind]
-    }
+    lappend metal2 [list $net [expr {$px - 0.2}] [expr {min($py, $ty) - 0.2}] \
+                              [expr {$px + 0.2}] [expr {max($py, $ty) + 0.2}]]
+    dict set tracks "$channel $ty $net" $net
+    dict lappend track_xs "$channel $ty $net" $px
 }
 
-# reach of each track, the same for both nets of a pair
-set reach [dict create]
-dict for {key value} $track_end {
-    lassign $key channel ty
-    lassign $value net px kind
-    if {$kind eq "ring"} {set kind diff}
-    foreach name [list $net [partner $net]] {
-        set side "$channel $kind $name"
-        if {![dict exists $reach $side] || [dict get $reach $side] < $px + 0.3} {
-            dict set reach $side [expr {$px + 0.3}]
+# ---------------------------------------------------------------------------
+# Risers on metal2 between the tracks of a net inside the rows
+# ---------------------------------------------------------------------------
+
+# A riser runs from one track of a net to its next one below, at the free x
+# nearest to the vias of both. The two nets of a pair take mirrored x. The
+# tails rise on the axis where it is free, and otherwise on two mirrored
+# risers.
+set centred {ltail tail}
+
+# Metal2 of the same net may only continue in the same column.
+proc clear {net x y1 y2} {
+    global metal2
+    set x1 [expr {$x - 0.3}]
+    set x2 [expr {$x + 0.3}]
+    set y1 [expr {$y1 - 0.35}]
+    set y2 [expr {$y2 + 0.35}]
+    foreach shape $metal2 {
+        lassign $shape other a b c d
+        if {$other eq $net && abs(($a + $c) / 2.0 - $x) < 0.001} {continue}
+        if {$a < $x2 && $x1 < $c && $b < $y2 && $y1 < $d} {return 0}
+    }
+    return 1
+}
+
+proc span {xs} {
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+# A track that shares its slot with the pair's other net keeps to its half.
+proc bounds {key} {
+    global tracks track_xs axis
+    lassign $key channel ty net
+    set twin "$channel $ty [mirror_of $net]"
+    if {$twin eq $key || ![dict exists $tracks $twin]} {return {-1e9 1e9}}
+    if {[lindex [dict get $track_xs $key] 0] < $axis} {return [list -1e9 [expr {$axis - 0.5}]]}
+    return [list [expr {$axis + 0.5}] 1e9]
+}
+
+proc shared {key} {
+    return [expr {[bounds $key] ne {-1e9 1e9}}]
+}
+
+# twin: the other net, its tracks' y, for a riser mirrored about the axis
+proc riser_x {net ya yb keya keyb {twin {}}} {
+    global axis track_xs centred
+    lassign [span [dict get $track_xs $keya]] a1 a2
+    lassign [span [dict get $track_xs $keyb]] b1 b2
+    lassign [bounds $keya] lo1 hi1
+    lassign [bounds $keyb] lo2 hi2
+    set lo [expr {max($lo1, $lo2)}]
+    set hi [expr {min($hi1, $hi2)}]
+    set low  [expr {max($a1, $b1)}]
+    set high [expr {min($a2, $b2)}]
+    set start [expr {min(max(($low + $high) / 2.0, $lo), $hi)}]
+    if {$twin eq "" && [lsearch $centred $net] >= 0} {
+        if {[clear $net $axis $yb $ya]} {return [list [grid $axis]]}
+        set twin [list $net $ya $yb]
+    }
+    for {set k 0} {$k < 1200} {incr k} {
+        set step [expr {($k + 1) / 2 * 0.05 * ($k % 2 ? 1 : -1)}]
+        set x [grid [expr {$start + $step}]]
+        if {$x < $lo || $x > $hi || ![clear $net $x $yb $ya]} {continue}
+        if {$twin eq ""} {return [list $x]}
+        lassign $twin other twin_a twin_b
+        set mirror [grid [expr {2.0 * $axis - $x}]]
+        if {abs($mirror - $x) > 0.8 && [clear $other $mirror $twin_b $twin_a]} {return [list $x $mirror]}
+    }
+    error "no riser for $net from $keya to $keyb within $lo $hi"
+}
+
+proc tracks_of {net} {
+    global tracks
+    set found {}
+    dict for {key other} $tracks {
+        if {$other eq $net} {lappend found [list [lindex $key 1] $key]}
+    }
+    return [lsort -real -decreasing -index 0 $found]
+}
+
+proc draw_riser {net x ya yb keya keyb} {
+    global metal2 track_xs stub_width
+    rect metal2 [expr {$x - $stub_width / 2}] $yb [expr {$x + $stub_width / 2}] $ya
+    via2_at $x $ya
+    via2_at $x $yb
+    lappend metal2 [list $net [expr {$x - 0.2}] [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$ya + 0.2}]]
+    dict lappend track_xs $keya $x
+    dict lappend track_xs $keyb $x
+}
+
+set inner {}
+dict for {key net} $tracks {
+    if {![spined $net] && [lsearch $inner $net] < 0} {lappend inner $net}
+}
+set ordered {}
+foreach net [concat $pairs $mirrored] {
+    if {[lsearch $inner $net] >= 0 && [lsearch $ordered $net] < 0} {lappend ordered $net}
+}
+foreach net [lsort $inner] {if {[lsearch $ordered $net] < 0} {lappend ordered $net}}
+
+proc twin {net} {
+    set other [partner $net]
+    if {$other ne $net} {return $other}
+    return [mirror_of $net]
+}
+
+set drawn [dict create]
+foreach net $ordered {
+    set other  [twin $net]
+    set mine   [tracks_of $net]
+    set theirs [tracks_of $other]
+    for {set i 1} {$i < [llength $mine]} {incr i} {
+        if {[dict exists $drawn "$net $i"]} {continue}
+        lassign [lindex $mine [expr {$i - 1}]] ya keya
+        lassign [lindex $mine $i] yb keyb
+        set joint [expr {$other ne $net && [llength $theirs] == [llength $mine] &&
+                         ([lsearch $pairs $net] >= 0 || ([shared $keya] && [shared $keyb]))}]
+        if {$joint} {
+            lassign [lindex $theirs [expr {$i - 1}]] twin_a twin_keya
+            lassign [lindex $theirs $i] twin_b twin_keyb
+            lassign [riser_x $net $ya $yb $keya $keyb [list $other $twin_a $twin_b]] x mirror
+            draw_riser $net $x $ya $yb $keya $keyb
+            draw_riser $other $mirror $twin_a $twin_b $twin_keya $twin_keyb
+            dict set drawn "$other $i" 1
+        } else {
+            foreach x [riser_x $net $ya $yb $keya $keyb] {draw_riser $net $x $ya $yb $keya $keyb}
         }
     }
 }
 
 # ---------------------------------------------------------------------------
 # Spines on metal2 left of the rows, one a net with a vss spine between
-# signal spines, and the labels
+# signal spines
 # ---------------------------------------------------------------------------
 
 set nets {}
-dict for {key value} $track_end {lappend nets [lindex $value 0]}
+dict for {key net} $tracks {
+    if {[spined $net]} {lappend nets $net}
+}
 set nets [lsort -unique $nets]
 set spine_x [dict create]
 set shield_x {}
-set x -2.0
+set x [expr {[tcl::mathfunc::min {*}$row_x1] - 2.0}]
 dict set spine_x vss $x
 set previous vss
 foreach net $nets {
@@ -321,33 +527,80 @@ foreach net $nets {
 }
 set left_x [expr {$x - 1.0}]
 
+# ---------------------------------------------------------------------------
+# Tracks on metal3
+# ---------------------------------------------------------------------------
+
+# Extent of every signal track from its vias, the same for both nets of a
+# pair. Spined tracks start at the spines.
+set extent [dict create]
+dict for {key net} $tracks {
+    lassign [span [dict get $track_xs $key]] x1 x2
+    if {[spined $net]} {set x1 [expr {min([dict get $spine_x $net], [dict get $spine_x [partner $net]])}]}
+    dict set extent $key [list [expr {$x1 - 0.3}] [expr {$x2 + 0.3}]]
+}
+proc kind_of {key net} {
+    global gate_track
+    lassign $key channel ty
+    set gates [lindex $gate_track $channel]
+    return [expr {[dict exists $gates $net] && [dict get $gates $net] == $ty ? "gate" : "diff"}]
+}
+proc find_track {channel kind net} {
+    global gate_track diff_track
+    set table [expr {$kind eq "gate" ? [lindex $gate_track $channel] : [lindex $diff_track $channel]}]
+    return "$channel [dict get $table $net] $net"
+}
+set matched [dict create]
+dict for {key net} $tracks {
+    set other [partner $net]
+    if {$other eq $net || [rail $net]} {continue}
+    set twin [find_track [lindex $key 0] [kind_of $key $net] $other]
+    lassign [dict get $extent $key] a1 a2
+    lassign [dict get $extent $twin] b1 b2
+    if {[spined $net]} {
+        dict set matched $key [list $a1 [expr {max($a2, $b2)}]]
+    } else {
+        dict set matched $key [list [expr {min($a1, 2.0 * $axis - $b2)}] [expr {max($a2, 2.0 * $axis - $b1)}]]
+    }
+}
+set extent [dict merge $extent $matched]
+
+set channel_x2 {}
+for {set r 0} {$r <= $nrows} {incr r} {lappend channel_x2 0.0}
+dict for {key span} $extent {
+    set channel [lindex $key 0]
+    lset channel_x2 $channel [expr {max([lindex $channel_x2 $channel], [lindex $span 1])}]
+}
+
 set spine_low  [dict create]
 set spine_high [dict create]
 set lowest 1e9
 set highest -1e9
-dict for {key value} $track_end {
+set labelled {}
+dict for {key net} $tracks {
     lassign $key channel ty
-    lassign $value net px kind
-    if {$kind eq "ring"} {set kind diff}
-    set sx [dict get $spine_x $net]
-    set x1 [expr {min($sx, [dict get $spine_x [partner $net]]) - 0.2}]
-    set x2 [dict get $reach "$channel $kind $net"]
+    lassign [dict get $extent $key] x1 x2
+    if {[rail $net]} {
+        set x1 [expr {[dict get $spine_x $net] - 0.2}]
+        set x2 [lindex $channel_x2 $channel]
+    }
     if {$net eq "vss"} {
         set x1 [expr {$left_x - 0.2}]
-        set x2 [lindex $channel_x2 $channel]
         foreach shield $shield_x {via2_at $shield $ty}
-        via2_at [dict get $spine_x vss] $ty
-    } else {
-        via2_at $sx $ty
-    }
-    if {$net eq "vdd"} {
-        set x2 [lindex $channel_x2 $channel]
     }
     rect metal3 $x1 [expr {$ty - $track_width / 2}] $x2 [expr {$ty + $track_width / 2}]
-    if {![dict exists $spine_low $net] || $ty < [dict get $spine_low $net]} {dict set spine_low $net $ty}
-    if {![dict exists $spine_high $net] || $ty > [dict get $spine_high $net]} {dict set spine_high $net $ty}
-    set lowest  [expr {min($lowest, $ty)}]
-    set highest [expr {max($highest, $ty)}]
+    if {[spined $net]} {
+        via2_at [dict get $spine_x $net] $ty
+        if {![dict exists $spine_low $net] || $ty < [dict get $spine_low $net]} {dict set spine_low $net $ty}
+        if {![dict exists $spine_high $net] || $ty > [dict get $spine_high $net]} {dict set spine_high $net $ty}
+        set lowest  [expr {min($lowest, $ty)}]
+        set highest [expr {max($highest, $ty)}]
+    } elseif {[lsearch $labelled $net] < 0} {
+        box [grid [expr {$x1 + 0.1}]]um [grid [expr {$ty - 0.1}]]um \
+            [grid [expr {$x1 + 0.3}]]um [grid [expr {$ty + 0.1}]]um
+        label $net c metal3
+        lappend labelled $net
+    }
 }
 
 # shield tracks, tied to every vss spine that they cross
@@ -366,7 +619,10 @@ foreach shield $shield_x {
                 [expr {$shield + $spine_width / 2}] [expr {$highest + 0.5}]
 }
 
-set ports {inp inn clk out ibias vdd vss}
+# ---------------------------------------------------------------------------
+# Spines and their labels
+# ---------------------------------------------------------------------------
+
 foreach net $nets {
     set sx [dict get $spine_x $net]
     if {$net eq "vss"} {
