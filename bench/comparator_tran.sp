@@ -103,8 +103,8 @@ end
 
 * Delay, clk falling to out crossing half supply, where out toggles. The
 * search ends 350 ns after the falling edge, before the sequencer samples
-* comp at the next rising edge, because the drawn latch nodes carry about
-* 40 fF of wiring and take 30 to 100 ns to regenerate.
+* comp at the next rising edge, so that a drawn latch several times slower
+* than the schematic still gives a figure for the delay row.
 let delay = -1
 let k = 1
 while k < cycles
