@@ -480,14 +480,16 @@ design note on the frames' gmin gives the figures before and after at
 tt_27C_1v80.
 
 The comparator's figures on its extracted netlist come from ``signoff run
-signoff/comparator.toml -j 2`` (decisions and delay) and ``signoff sim
-signoff/comparator.toml comparator_tran --corner CORNER`` (all four). The
-testbench applies overdrives of 0.5 to 750 mV of both signs through 10 kohm,
-each decided at one falling clock edge, and loads the output with a kit
-inverter. The schematic, now without wire estimates, gives 4.4, 9.3 and 2.9 ns
-of delay at the three corners, so the latch's wiring of about 43 fF a node
-makes it ten times slower. A decision still reaches out at least 390 ns before
-the sequencer samples it.
+signoff/comparator.toml -j 2``, whose rows judge decisions and delay and whose
+testbench logs print all four at each corner. The testbench applies overdrives
+of 0.5 to 750 mV of both signs through 10 kohm, each decided at one falling
+clock edge, and loads the output with a kit inverter. The schematic, without
+wire estimates, gives 4.4, 9.3 and 2.9 ns of delay at the three corners. The
+drawn latch nodes carry 7 to 19 fF of wiring (lat_p 18.6, lat_n 18.3, mid_p
+7.5, mid_n 7.4, pre_p 28.3 and pre_n 28.0 fF, the sum of the capacitors on
+each net in the netlist of ``signoff extract signoff/comparator.toml
+comparator``), so the extracted decision is four times slower than the
+schematic's. It reaches out at least 450 ns before the sequencer samples it.
 
 .. list-table::
    :header-rows: 1
@@ -507,27 +509,28 @@ the sequencer samples it.
      - count
    * - Delay, falling clk to out
      - 250 own
-     - 46.6
-     - 101.2
-     - 28.9
+     - 19.0
+     - 40.2
+     - 12.0
      - ns
    * - Largest disturbance of inp (kickback)
      - reported
-     - 7.9
-     - 6.1
-     - 8.4
+     - 8.1
+     - 6.8
+     - 9.3
      - mV
    * - Supply current
      - reported
-     - 4.53
-     - 4.41
-     - 4.98
+     - 4.28
+     - 4.18
+     - 4.61
      - uA
 
-A staircase of 0.1 mV steps at the input, run on the same netlist at
-tt_27C_1v80 outside the testbench, put the trip point between +0.2 and +0.3
-mV, which is the offset that the layout adds. It cancels in the count like the
-offset from mismatch.
+A staircase of 0.1 mV steps at the input, from -1 mV to +1 mV and back, run
+on the same netlist at tt_27C_1v80 outside the testbench (the testbench deck
+with its input source replaced, one ngspice run of 41 decisions), put the
+trip point between -0.2 and -0.1 mV in both directions, which is the offset
+that the layout adds. It cancels in the count like the offset from mismatch.
 
 The threshold noise is a .noise estimate, because ngspice has no periodic
 noise analysis and its devices are silent in transient. So is the isns noise
@@ -1141,19 +1144,31 @@ pair is split into four units of W 5 / L 1 a side, placed A B B A A B B A
 between two dummies in an n-well of its own tied to tail, so that both
 sides share one centroid. The StrongARM's PMOS row (cross-coupled pair,
 input devices and tail) and NMOS row (cross-coupled pair and the four reset
-devices) are centred on one axis and mirror about it, with a dummy at each
-end and the set and reset inverters beyond them. The preamplifier loads
-mirror in the same way. Every track and spine of inp, inn, pre_p, pre_n,
-mid_p, mid_n, lat_p and lat_n has a rail or a vss shield on both sides, and
-the two of a pair have the same length, because the first drawing without
-them had an offset of 2 to 5 mV (the design note on the drawn comparator's
-offset and delay). Every port is labelled on its metal2 spine, and so are
-the inner nets that the benches probe. ``signoff run
-signoff/comparator.toml -j 2`` ends with SIGNOFF PASS: DRC clean in KLayout
-and Magic, an LVS match, both own rows met on the extracted comparator at
-the three corners, and its planted fault (two units of the inn device gated
-by inp) caught by LVS. The comparator measures 8,049 um2
-(70.2 by 114.7 um).
+devices) mirror about one axis, with a dummy at each end and the set and
+reset inverters beyond them. The preamplifier loads mirror in the same way,
+and every other row is centred on the same axis.
+
+Only the ports, pbias and clk_d run on metal2 spines left of the rows. Every
+other net is wired inside the rows, on metal3 tracks in the channels between
+the rows that reach only as far as its own contacts, joined from channel to
+channel by short metal2 risers. The two nets of a pair are wired as mirror
+images about the axis. Where each keeps to its own half of a channel, the two
+share one track (pre_p and pre_n under the StrongARM, mid_p, mid_n, lat_p,
+lat_n, set_b and reset_b between its rows), and where both span the axis,
+their two tracks swap order from one channel to the next. Every track of
+inp, inn, pre_p, pre_n, mid_p, mid_n, lat_p and lat_n has a rail or a vss
+shield on both sides, because the first drawing without them had an offset
+of 2 to 5 mV (the design note on the drawn comparator's offset and delay).
+The spines of the earlier drawing gave each latch node about 43 fF, and the
+local wiring gives 7 to 19 fF (section 5, and the design note on the
+comparator's local wiring). Every port is labelled on its metal2 spine, and
+every inner net on one of its tracks.
+
+``signoff run signoff/comparator.toml -j 2`` ends with SIGNOFF PASS: DRC
+clean in KLayout and Magic, an LVS match, both own rows met on the extracted
+comparator at the three corners, and its planted fault (two units of the inn
+device gated by inp) caught by LVS. The comparator measures 5,799 um2 (56.4
+by 102.7 um).
 
 .. image:: comparator_layout.png
 
@@ -1296,8 +1311,8 @@ The circuit has the following limitations.
 * The model's code noise draws every conversion from its own seed, which
   overstates the flicker noise of the reference in one record of 64
   conversions.
-* The drawn comparator's latch nodes carry about 43 fF of wiring, so a
-  decision takes up to 101 ns at ss_0C_1v71 against 9.3 ns on the schematic
+* The drawn comparator's latch nodes carry up to 19 fF of wiring, so a
+  decision takes up to 40.2 ns at ss_0C_1v71 against 9.3 ns on the schematic
   (section 5). It also makes every transistor frame slower to simulate than
   the extracted reference does.
 * The two buffer cascodes of the potentiostat sit in isolated p-wells tied to

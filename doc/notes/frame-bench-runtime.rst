@@ -156,3 +156,48 @@ nodes divided by four saved a further 14 % of the iterations (198,593), which
 is what a more compact latch could give. The whole sign-off on a clean clone
 of commit aad6d94 then took 28 minutes (1652 s) on eight cores, with every
 configuration passing.
+
+The comparator was then redrawn with its latch and logic nets wired inside
+the rows (the design note on the comparator's local wiring), which brought
+the latch nodes from about 43 fF to 18.6 and 18.3 fF and the extracted
+decision at tt_27C_1v80 from 46.6 to 19.0 ns. The table compares the frames
+at tt_27C_1v80 on the two drawings. Each new figure comes from one run on
+the extracted core, reference and comparator, with up to two ngspice
+processes of other work on the same eight cores: ``signoff sim
+signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j 1``
+and ``signoff sim signoff/sokfoldslope.toml frame --corner tt_27C_1v80 --at
+isens=4e-9``. The iterations come from the zero-frame deck of that run,
+rerun alone with ``rusage all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Earlier comparator
+     - Local wiring
+   * - Zero frame: count, residue
+     - 3, -2.894 mV
+     - 2, -0.985 mV
+   * - Zero frame wall time
+     - 232 s
+     - 181 s
+   * - Zero frame Newton iterations, rerun alone
+     - 230,212
+     - 215,505
+   * - Zero frame accepted, rejected time points, rerun alone
+     - 48,684, 15,010
+     - 44,223, 13,412
+   * - Frame at 4 nA: count_zero, count_signal, error
+     - 3, 99, -0.024 LSB
+     - 2, 99, +0.992 LSB
+   * - Frame at 4 nA wall time
+     - not recorded
+     - 4 min 3 s
+
+The local wiring saved 6 % of the iterations, against 14 % for the copy
+with the latch wiring divided by four, because the latch and logic nodes kept
+40 to 50 % of their wiring rather than a quarter. The zero-current count fell
+from 3 to 2 and the error at 4 nA moved by one count while count_signal
+stayed 99, most likely with the comparator's own offset, which moved from
+between +0.2 and +0.3 mV to between -0.2 and -0.1 mV. The error stays within
+the limits of the short-frame rows.

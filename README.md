@@ -76,13 +76,15 @@ noise by source, and the reason for each design choice.
 The drawn blocks each have a configuration of their own, which checks DRC,
 LVS and one row on the extracted block at the three corners. The table gives
 their figures from `make test` on a clean clone (`signoff run
-signoff/NAME.toml`).
+signoff/NAME.toml`). The comparator's row comes from `signoff run
+signoff/comparator.toml -j 2` on its redrawn latch, which has not yet been
+through a run on a clean clone.
 
 | Block | Area | Devices matched by LVS | Own row, worst corner |
 |---|---|---|---|
 | core | 41,451 um2 | 35 | integrator loop phase margin 55.4 deg (45 deg) |
 | reference | 105,017 um2 | 151 | Iref at mean - 3 sigma of 30 samples, ibias 2 % low: 5.095 nA (5.0003 nA) |
-| comparator | 8,049 um2 | 41 | 0 wrong decisions (0), delay 101.2 ns (250 ns) |
+| comparator | 5,799 um2 | 41 | 0 wrong decisions (0), delay 40.2 ns (250 ns) |
 
 ## 3 Use
 
