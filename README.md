@@ -77,13 +77,15 @@ noise by source, and the reason for each design choice.
 The drawn blocks each have a configuration of their own, which checks DRC,
 LVS and one row on the extracted block at the three corners. The table gives
 their figures from `make test` on a clean clone (`signoff run
-signoff/NAME.toml`).
+signoff/NAME.toml`). The comparator's row comes from `signoff run
+signoff/comparator.toml -j 2` on its redrawn latch, which has not yet been
+through a run on a clean clone.
 
 | Block | Area | Devices matched by LVS | Own row, worst corner |
 |---|---|---|---|
 | core | 41,451 um2 | 35 | integrator loop phase margin 55.4 deg (45 deg) |
 | reference | 105,017 um2 | 151 | Iref at mean - 3 sigma of 30 samples, ibias 2 % low: 5.095 nA (5.0003 nA) |
-| comparator | 8,049 um2 | 41 | 0 wrong decisions (0), delay 101.2 ns (250 ns) |
+| comparator | 5,799 um2 | 41 | 0 wrong decisions (0), delay 40.2 ns (250 ns) |
 | potentiostat | 187,106 um2 | 68 | WE error of the block alone 26.6 mV (50 mV) |
 
 The potentiostat's row comes from `signoff run signoff/potentiostat.toml`
@@ -108,7 +110,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (4.5 minutes on a clean clone of commit 6242dc2, the two frames at once on a machine otherwise idle) |
-| `make test` | builds the drawn core, reference and comparator and the macro that holds them, runs the unit tests, then `signoff run` on each configuration in `signoff/`, then the pending list |
+| `make test` | builds the sequencer's models, the drawn core, reference, comparator and potentiostat and the macro that holds them, and runs the unit tests, then starts `signoff run` on every configuration in `signoff/` at once, the converter's on every core and each of the others on two. Each run logs to `build/test/NAME.log`, and once all have ended the logs are printed whole in name order, each after a line with its exit status and wall time, followed by the pending list. It fails if any configuration fails |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
