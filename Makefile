@@ -94,47 +94,29 @@ unit:
 # One short frame at typical on transistors: counts, ideal and error. signoff
 # prints the bench only at its end, so the frame's own progress lines are
 # followed meanwhile, and its waveforms are kept for the datasheet's plot.
+# The zero-current and signal frames run at the same time, because make sim
+# runs nothing beside them.
 SIM_DIR := $(BUILD)/sim
 
 sim: rtl netlists layout
 	@rm -rf $(SIM_DIR) && mkdir -p $(SIM_DIR) && touch $(SIM_DIR)/progress.log
 	@echo "Short frame at $(CORNER), $(ISENS) A: zero-current and signal frames on transistors, several minutes"
-	@FRAME_PROGRESS=$(abspath $(SIM_DIR))/progress.log FRAME_WAVES=$(abspath $(SIM_DIR)) \
+	@FRAME_AT_ONCE=2 FRAME_PROGRESS=$(abspath $(SIM_DIR))/progress.log FRAME_WAVES=$(abspath $(SIM_DIR)) \
 	    signoff sim signoff/sokfoldslope.toml frame --corner $(CORNER) --at isens=$(ISENS) \
 	    > $(SIM_DIR)/signoff.log 2>&1 & pid=$$!; \
 	    tail -n +1 -f --pid=$$pid $(SIM_DIR)/progress.log; \
 	    wait $$pid; status=$$?; cat $(SIM_DIR)/signoff.log; exit $$status
 
-# Every configuration runs at once with its own log, and the logs are printed
-# whole in the order of CONFIGS once all have ended. The converter's frames
-# take most of the run, so its configuration gets every core and each of the
-# others two. A log's last change marks the end of its run.
-CORES                   ?= $(shell nproc)
-TEST_LOGS               := $(BUILD)/test
-TEST_CORES              ?= 2
-TEST_CORES_sokfoldslope ?= $(CORES)
-test_name                = $(basename $(notdir $(1)))
-test_cores               = $(or $(TEST_CORES_$(call test_name,$(1))),$(TEST_CORES))
+# The converter's configuration holds most of the work and gets every core.
+# The others run one after another beside it, each with TEST_CORES jobs
+# (scripts/signoff_all.sh), and the logs are printed whole in the order of
+# CONFIGS once both lanes have ended.
+CORES      ?= $(shell nproc)
+TEST_LOGS  := $(BUILD)/test
+TEST_CORES ?= 2
 
-# Background jobs of a non-interactive shell ignore SIGINT, so the trap ends
-# every run when make is interrupted.
 test: rtl netlists layout unit
-	@rm -rf $(TEST_LOGS) && mkdir -p $(TEST_LOGS)
-	@echo "Running $(CONFIGS) at once, logs in $(TEST_LOGS)"
-	@start=$$(date +%s); pids=""; \
-	trap 'kill $$pids 2>/dev/null; exit 1' INT TERM HUP; \
-	$(foreach config,$(CONFIGS),signoff run $(config) -j $(call test_cores,$(config)) \
-	    > $(TEST_LOGS)/$(call test_name,$(config)).log 2>&1 & pids="$$pids $$!"; ) \
-	status=0; codes=""; for pid in $$pids; do \
-	    wait $$pid; code=$$?; codes="$$codes $$code"; [ $$code -eq 0 ] || status=1; \
-	done; \
-	set -- $$codes; for config in $(CONFIGS); do \
-	    log=$(TEST_LOGS)/$$(basename $$config .toml).log; \
-	    echo "=== $$config: exit $$1 after $$(( $$(stat -c %Y $$log) - start )) s"; \
-	    cat $$log; shift; \
-	done; \
-	echo "Pending (signoff/pending):"; cat signoff/pending; \
-	exit $$status
+	@scripts/signoff_all.sh $(TEST_LOGS) signoff/sokfoldslope.toml $(CORES) $(TEST_CORES) $(CONFIGS)
 
 # ---------------------------------------------------------------------------
 # Datasheet plots (committed PNGs, not run in CI)

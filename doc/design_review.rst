@@ -235,9 +235,11 @@ stands and the test or run that covers it.
        transient to 460 us, so at ss_0C_1v71 and 4 nA it passed its 30
        minutes in CI and gave no value.
      - serious
-     - The two processes run at the same time and each transient stops at
-       the first falling clock edge after done, or as soon as WE leaves
-       Vpol by 0.1 V. The counts are unchanged.
+     - Each transient stops at the first falling clock edge after done, or
+       as soon as WE leaves Vpol by 0.1 V. The counts are unchanged. In a
+       sign-off run, which starts one run a core, the two processes run in
+       series, and in make sim at the same time (the design note on the
+       frame testbench's runtime).
      - short_frame_typical, short_frame
    * - R18
      - sum sits at vcmf plus the integrator's offset and dump on a second

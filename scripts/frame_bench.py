@@ -8,7 +8,11 @@ d_cosim runs one Icarus instance in an ngspice process and does not survive
 reset, so the zero-current frame and the frame at the sensor current run as
 two ngspice processes on the same header and netlist. Each starts from its
 own operating point, so no current step has to settle inside the frame.
-The two processes run at the same time.
+
+In a sign-off run the two processes run one after the other, because the
+sign-off command starts one run a core and a frame pair at once would put
+two processes on it. FRAME_AT_ONCE=2 runs them at the same time, which suits
+a frame alone on an idle machine (make sim).
 """
 
 import os
@@ -170,21 +174,29 @@ def check_sequencer_images(root):
             raise FrameError(f"no sequencer image {path}: run make rtl first")
 
 
-def run_frames(root, folder, header, netlist, currents, macro=None):
-    """Run one frame a current at the same time and return their figures.
+def run_frames(root, folder, header, netlist, currents, macro=None, at_once=None):
+    """Run one frame a current, at_once of them at a time, in the order of
+    currents, and return their figures.
 
     A run that fails ends the others, so that a broken frame does not hold
     the bench for the length of a good one.
     """
+    if at_once is None:
+        at_once = len(currents)
+    if at_once < 1:
+        raise FrameError(f"at least one frame must run at a time, not {at_once}")
     corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+    waiting = list(currents.items())
     processes = {}
     started = time.monotonic()
-    for name, current in currents.items():
-        processes[name] = start_frame(root, folder / name, header, netlist, current, macro)
-        progress(f"{name} frame at {corner}, {current * 1e9:g} nA: started")
     figures = {}
     try:
-        while len(figures) < len(processes):
+        while len(figures) < len(currents):
+            while waiting and len(processes) - len(figures) < at_once:
+                name, current = waiting.pop(0)
+                processes[name] = start_frame(root, folder / name, header, netlist,
+                                              current, macro)
+                progress(f"{name} frame at {corner}, {current * 1e9:g} nA: started")
             for name, process in processes.items():
                 if name in figures or process.poll() is None:
                     continue
@@ -203,6 +215,15 @@ def run_frames(root, folder, header, netlist, currents, macro=None):
     return figures
 
 
+def frames_at_once():
+    """Frames to run at the same time: FRAME_AT_ONCE, or one."""
+    text = os.environ.get("FRAME_AT_ONCE", "1")
+    try:
+        return int(text)
+    except ValueError:
+        raise FrameError(f"FRAME_AT_ONCE must be a whole number, not '{text}'") from None
+
+
 def main():
     root = pathlib.Path.cwd()
     header = os.environ["SIGNOFF_HEADER"]
@@ -219,7 +240,7 @@ def main():
 
     check_sequencer_images(root)
     runs = run_frames(root, folder, header, netlist,
-                      {"zero": 0.0, "signal": sensor_current}, macro)
+                      {"zero": 0.0, "signal": sensor_current}, macro, frames_at_once())
     figures = combine_runs(runs["zero"], runs["signal"], sensor_current)
     for name, form in PRINTED:
         print(f"{name} = {form.format(figures[name])}")

@@ -31,8 +31,12 @@ def model_counts(folder, parameters):
 
 
 def transistor_counts(folder, header, netlist):
+    """The three frames run at once. This bench is one run, which the sign-off
+    starts after most others, so three processes shorten the end of the run
+    where frame pairs at once at every corner would crowd its start."""
     folder.mkdir(parents=True, exist_ok=True)
-    runs = run_frames(pathlib.Path.cwd(), folder, header, netlist, CURRENTS)
+    runs = run_frames(pathlib.Path.cwd(), folder, header, netlist, CURRENTS,
+                      at_once=len(CURRENTS))
     counts = {name: check_count(run["count"]) for name, run in runs.items()}
     residues = {name: run["residue_mv"] for name, run in runs.items()}
     return counts, residues, runs["4na"]["iref_na"] * 1e-9

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_frame_bench.py  two frame processes run side by side
+# test_frame_bench.py  frame processes side by side or one after another
 # ---------------------------------------------------------------------------
 
 import os
@@ -11,8 +11,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
-from frame_bench import (build_deck, check_sequencer_images, probed_top,  # noqa: E402
-                         run_frames)
+from frame_bench import (build_deck, check_sequencer_images, frames_at_once,  # noqa: E402
+                         probed_top, run_frames)
 from frame_math import FrameError  # noqa: E402
 
 # Stands in for ngspice: reads the sensor current from the deck and prints
@@ -22,7 +22,7 @@ import os, re, sys, time
 deck = open(sys.argv[2]).read()
 current = float(re.search(r"\\.param sensor_current=(\\S+)", deck).group(1))
 mode = os.environ.get("FAKE_MODE", "good")
-if current > 0 and mode == "signal_fails":
+if (current > 0 and mode == "signal_fails") or (current == 0 and mode == "zero_fails"):
     print("frame error: operating point has WE at 0.73 V")
     sys.exit(1)
 time.sleep(float(os.environ.get("FAKE_SECONDS", "1")))
@@ -50,9 +50,9 @@ def fake_ngspice(tmp_path, monkeypatch):
     return tmp_path / "runs"
 
 
-def frames(folder):
+def frames(folder, at_once=None):
     return run_frames(ROOT, folder, "header.spice", "netlist.spice",
-                      {"zero": 0.0, "signal": 4e-9})
+                      {"zero": 0.0, "signal": 4e-9}, at_once=at_once)
 
 
 # known answer
@@ -72,7 +72,43 @@ def test_runs_overlap(fake_ngspice, monkeypatch):
     assert time.monotonic() - start < 3.5
 
 
+def test_one_at_a_time_runs_in_turn(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_SECONDS", "1.5")
+    start = time.monotonic()
+    figures = frames(fake_ngspice, at_once=1)
+    assert time.monotonic() - start >= 3.0
+    assert figures["signal"]["count"] == 105
+    zero_end = (fake_ngspice / "zero" / "frame.log").stat().st_mtime
+    signal_start = (fake_ngspice / "signal" / "frame.sp").stat().st_mtime
+    assert signal_start >= zero_end
+
+
+def test_frames_at_once_defaults_to_one(monkeypatch):
+    monkeypatch.delenv("FRAME_AT_ONCE", raising=False)
+    assert frames_at_once() == 1
+    monkeypatch.setenv("FRAME_AT_ONCE", "2")
+    assert frames_at_once() == 2
+
+
 # broken runs
+def test_frames_at_once_must_be_a_number(monkeypatch):
+    monkeypatch.setenv("FRAME_AT_ONCE", "two")
+    with pytest.raises(FrameError, match="whole number"):
+        frames_at_once()
+
+
+def test_no_frame_at_a_time_fails(fake_ngspice):
+    with pytest.raises(FrameError, match="at least one frame"):
+        frames(fake_ngspice, at_once=0)
+
+
+def test_failed_first_run_starts_no_second(fake_ngspice, monkeypatch):
+    monkeypatch.setenv("FAKE_MODE", "zero_fails")
+    with pytest.raises(FrameError, match="exited with 1"):
+        frames(fake_ngspice, at_once=1)
+    assert not (fake_ngspice / "signal").exists()
+
+
 def test_failed_run_ends_the_other(fake_ngspice, monkeypatch):
     monkeypatch.setenv("FAKE_MODE", "signal_fails")
     monkeypatch.setenv("FAKE_SECONDS", "60")

@@ -110,7 +110,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`:
 | Command | What it does |
 |---|---|
 | `make sim` | one short frame (2 folds of 64 up-clocks) at 4 nA, typical corner, on transistors, printing each frame as it starts and ends, then both counts, the ideal and the error (4.5 minutes on a clean clone of commit 6242dc2, the two frames at once on a machine otherwise idle) |
-| `make test` | builds the sequencer's models, the drawn core, reference, comparator and potentiostat and the macro that holds them, and runs the unit tests, then starts `signoff run` on every configuration in `signoff/` at once, the converter's on every core and each of the others on two. Each run logs to `build/test/NAME.log`, and once all have ended the logs are printed whole in name order, each after a line with its exit status and wall time, followed by the pending list. It fails if any configuration fails |
+| `make test` | builds the sequencer's models, the drawn core, reference, comparator and potentiostat and the macro that holds them, and runs the unit tests, then starts `signoff run` on the converter's configuration with every core, and beside it runs the other configurations in `signoff/` one after another with two jobs each (`scripts/signoff_all.sh`). Each run logs to `build/test/NAME.log`, and once all have ended the logs are printed whole in name order, each after a line with its exit status and wall time, followed by the pending list. It fails if any configuration fails |
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification from the project's benches. Only a run whose last line is
@@ -133,7 +133,7 @@ The table lists where each part lives.
 | `model/` | real-number model of the analog path and its conversion testbench |
 | `flow/` | the sequencer's design for the stock OpenROAD flow |
 | `bench/` | ngspice decks, one a bench, deck bodies of the command benches, the wire estimates of the schematic top, and the sequencer's testbenches under `bench/logic/` |
-| `scripts/` | command benches (frame, model, model_frame, logic), their arithmetic, and the plot scripts |
+| `scripts/` | command benches (frame, model, model_frame, logic), their arithmetic, the plot scripts, and the runner of every sign-off configuration that `make test` calls |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review and design notes |
 | `tests/` | unit tests of the benches' arithmetic, test inputs under `tests/cases/`, and planted faults under `tests/faults/` |
