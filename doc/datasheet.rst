@@ -961,8 +961,11 @@ applies to a copy, and each must make its row fail.
      - LVS of the core
      - netlist mismatch
    * - Twentieth unit in the reference's output stack
-     - model_code_5na
-     - worst Iref 4.819 nA, code 17,000 at 5 nA
+     - reference_top_of_range (reference's configuration)
+     - Iref about 5 % low, below 5.0003 nA
+   * - Replica fed from vdd through its degeneration
+     - supply_step
+     - vq follows vdd
    * - DOWN never skipped
      - logic_bench
      - 585 failures
@@ -971,6 +974,9 @@ applies to a copy, and each must make its row fail.
      - 190,084 failures
    * - Two of the comparator's inn units gated by inp
      - LVS of the comparator
+     - netlist mismatch
+   * - isns and iref exchanged where they enter the core
+     - LVS of the macro
      - netlist mismatch
 
 8 Crossings

@@ -201,3 +201,70 @@ from 3 to 2 and the error at 4 nA moved by one count while count_signal
 stayed 99, most likely with the comparator's own offset, which moved from
 between +0.2 and +0.3 mV to between -0.2 and -0.1 mV. The error stays within
 the limits of the short-frame rows.
+
+With the potentiostat drawn as well, the whole sign-off on a clean clone took
+32 to 35 minutes on eight cores, over the 30 minutes the project aims at.
+About half of that CPU time goes into 27 transistor frames: 6 frame pairs of
+the frame bench, 10 mismatch samples of zero_frame, 3 frames of model_frame
+and the frame pair on the extracted macro. A zero frame at tt_27C_1v80 took
+215,577 Newton iterations and 57,596 time points, 13,384 of them rejected. A
+histogram of the accepted points over 20 clocks in mid-frame gave 166 points
+a clock: 46 at the 20 ns largest step, 50 within 5 ns of the rising clock
+edge and 70 within 40 ns of the falling edge, where the comparator decides.
+Most of the time goes into loading the devices (60 %) and factoring (22 %).
+
+Looser tolerances for the frames alone were tried, each rerun alone from
+the decks of ``signoff sim signoff/sokfoldslope.toml frame --corner CORNER
+--at isens=I`` with ``rusage all``, and compared with a run at reltol 1e-5.
+The table gives the count and the residue (vint - vth at the last
+comparison) of each frame.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - ss_0C_1v71, zero
+     - ss_0C_1v71, 1 nA
+     - ss_0C_1v71, 4 nA
+     - Iterations, ss_0C_1v71 4 nA
+   * - reltol 1e-5
+     - 2, -0.5582 mV
+     - 27, -1.4331 mV
+     - 100, -1.2977 mV
+     - 485,596
+   * - reltol 1e-4 (the configuration's, kept)
+     - 2, -0.5567 mV
+     - 27, -1.4317 mV
+     - 100, -1.2973 mV
+     - not recorded
+   * - reltol 1e-4, 100 ns largest step
+     - 2, -0.5578 mV
+     - not run
+     - not run
+     - not run
+   * - reltol 3e-4
+     - not run
+     - not run
+     - 100, -3.5252 mV
+     - 217,487
+   * - reltol 1e-3
+     - 2, -0.5502 mV
+     - 26, -1.4260 mV
+     - 100, -3.5226 mV
+     - not recorded
+   * - reltol 1e-3, 100 ns largest step
+     - 2, -2.1467 mV
+     - 26, -1.4140 mV
+     - 100, -3.5087 mV
+     - not recorded
+
+At tt_27C_1v80 reltol 1e-3 with a 100 ns largest step took 77,273 iterations
+for the zero frame and 105,583 for the 4 nA frame, against 215,577 and
+290,706, and moved the residues by 2 uV. At ss_0C_1v71 it did not hold:
+reltol 3e-4 or 1e-3 moved the 4 nA residue by 2.2 mV, and reltol 1e-3 took
+the 1 nA count from 27 to 26, where the runs at 1e-4 and 1e-5 agree within
+1.5 uV. The cause was not traced; most likely a decision of those frames lies close
+enough to the threshold that the looser tolerance carries it across.
+The frames therefore keep the configuration's reltol of 1e-4. A 100 ns
+largest step at 1e-4 gave the same residue within 1 uV, but saved only 2 to
+7 % of the iterations, and was left out as well.
