@@ -255,15 +255,15 @@ mirror.
 
 The table gives the figures at the three corners. Rows marked CI come from
 the run of ``make test`` on a clean clone described below the table, which
-simulates the extracted core, reference and comparator. The other rows come
-from ``signoff sim signoff/sokfoldslope.toml BENCH --corner CORNER`` on the
-bench named (with ``-j 2 --samples N`` for the mismatch rows). Of those,
-rows marked extracted simulate the drawn core's extracted netlist with the
-reference and comparator as schematics, because they were run before those
-two blocks were drawn, and the reference rows name their own run. The
-potentiostat rows of this table are schematic and were run after its supply
-repair, before the block was reduced and drawn. Section 9 gives the same rows
-on the extracted potentiostat. An empty cell was not run.
+simulates the extracted core, reference, comparator and potentiostat. The
+other rows come from ``signoff sim signoff/sokfoldslope.toml BENCH --corner
+CORNER`` on the bench named (with ``-j 2 --samples N`` for the mismatch
+rows). Of those, rows marked extracted simulate the drawn core's extracted
+netlist with the reference and comparator as schematics, because they were
+run before those two blocks were drawn, and the reference rows name their
+own run. The potentiostat rows not marked CI are schematic and were run
+after its supply repair, before the block was reduced and drawn. An empty
+cell was not run.
 
 .. list-table::
    :header-rows: 1
@@ -277,33 +277,33 @@ on the extracted potentiostat. An empty cell was not run.
      - Unit
    * - Short frame error at 1 nA (frame, CI)
      - ±2 typical, ±3
-     - -0.01
+     - +1.00
      - +0.65
-     - +1.39
+     - +0.39
      - LSB
    * - Short frame error at 4 nA (frame, CI)
      - ±2 typical, ±3
-     - -0.02
-     - +0.60
-     - +1.55
+     - +0.99
+     - +0.62
+     - +0.56
      - LSB
    * - Gain error before calibration, 1 nA and 4 nA, against 5.33 nA (frame, CI)
      - reported
-     - -0.06, -0.06
+     - +4.10, +0.98
      - +4.10, +2.02
-     - +4.10, -0.06
+     - -0.06, -1.10
      - %
    * - Iref in the frame (frame, CI)
      - reported
-     - 5.332
+     - 5.333
      - 5.257
-     - 5.422
+     - 5.421
      - nA
    * - Supply current (frame, CI)
      - 60 typical
-     - 30.0
-     - 29.3
-     - 31.2
+     - 29.8
+     - 29.2
+     - 30.9
      - uA
    * - Gain error before calibration, full conversion at 2.5 nA (model, extracted reference)
      - reported
@@ -326,26 +326,26 @@ on the extracted potentiostat. An empty cell was not run.
    * - Residual charge, nominal (charge, CI)
      - 1
      - 0.120
-     - 0.101
-     - 0.138
+     - 0.102
+     - 0.136
      - fC
    * - Residual charge spread, nominal (charge, CI)
      - 0.1
-     - 0.023
-     - 0.031
-     - 0.045
+     - 0.026
+     - 0.032
+     - 0.047
      - fC
    * - Residual charge, worst of 5 samples (charge, CI)
      - 1
-     - 0.294
-     - 0.323
-     - 0.295
+     - 0.184
+     - 0.217
+     - 0.211
      - fC
    * - Residual charge spread, worst of 5 samples (charge, CI)
      - 0.1
-     - 0.056
-     - 0.086
-     - 0.077
+     - 0.032
+     - 0.044
+     - 0.055
      - fC
    * - Integrator OTA gain (integrator_ac, extracted)
      - 60 at ss
@@ -381,7 +381,7 @@ on the extracted potentiostat. An empty cell was not run.
      - 100 at ff
      -
      -
-     - 37.1
+     - 56.6
      - fA
    * - Potentiostat phase margin, worst case (potentiostat_ac, CI)
      - 45
@@ -391,9 +391,9 @@ on the extracted potentiostat. An empty cell was not run.
      - deg
    * - Largest abs(WE - Vpol), 0.1 to 5 nA (potentiostat_dc, CI)
      - 50 own
-     - 19.7
-     - 16.2
-     - 25.5
+     - 20.1
+     - 16.6
+     - 26.0
      - mV
    * - Vpol error at 2.5 nA, mean ± 3 sigma of 20 samples (potentiostat_dc)
      - reported
@@ -404,8 +404,8 @@ on the extracted potentiostat. An empty cell was not run.
    * - Pass current gds/Id near Vds 0.2 V (potentiostat_dc, CI)
      - 0.002 own
      - 0.00029
-     - 0.00039
-     - 0.00012
+     - 0.00031
+     - 0.00013
      - /V
    * - Pedestal current (potentiostat_dc, CI)
      - 50 own, minimum
@@ -443,33 +443,34 @@ on the extracted potentiostat. An empty cell was not run.
      - 0.72
      - 0.80
      - mV
-   * - isns noise in the count at 2.5 nA (potentiostat_ac)
+   * - isns noise in the count at 2.5 nA (potentiostat_ac, CI)
      - reported
-     - 0.529
-     - 0.545
-     - 0.516
+     - 0.536
+     - 0.550
+     - 0.525
      - LSB rms
-   * - Potentiostat excess over the pass stack's channel noise (potentiostat_ac)
+   * - Potentiostat excess over the pass stack's channel noise (potentiostat_ac, CI)
      - 0.40 own
-     - 0.334
-     - 0.373
-     - 0.292
+     - 0.344
+     - 0.378
+     - 0.306
      - LSB rms
 
 The short frame is 128 up-clocks in two folds, after the zero-current frame,
 and its error is taken against 128 Is / Iref with the Iref measured in the
 same run. Rows marked CI come from the run of ``make test`` by the
-continuous-integration script on a clean clone of commit aad6d94 (28 min on
+continuous-integration script on a clean clone of commit 8df59c6 (26.6 min on
 eight cores), whose report is build/signoff/sokfoldslope/spec/table.md. That
-run simulated the extracted core, reference and comparator in every bench
-that instantiates them, which the netlist in each run folder (cells.spice)
-shows, although the sign-off command's table labels every row as met on the
-schematic because the potentiostat is still a schematic.
+run simulated the extracted core, reference, comparator and potentiostat in
+every bench that instantiates them, which the netlist in each run folder
+(cells.spice) shows. The sign-off command's table still labels the rows of
+benches that hold the kit's driver cells as met on the schematic, because
+those cells come from the kit's SPICE and not from a layout.
 
 The gain error is the code against Is x K / 5.33 nA, the nominal Iref at
 tt_27C_1v80, before any calibration of Iref. On the short frame one count is
 3.9 % of the 1 nA code, so that row mostly shows quantisation. The full
-conversion on the model at ss_0C_1v71 gives a mean code of 7791.6 at 2.5 nA
+conversion on the model at ss_0C_1v71 gives a mean code of 7791.7 at 2.5 nA
 against 7684.7 for the nominal reference, which is the reference's own
 shift at that corner (5.257 nA).
 
@@ -678,9 +679,9 @@ table gives the parameters at ss_0C_1v71 and the run that gives each.
 The parameter table above comes from ``signoff sim signoff/sokfoldslope.toml
 model --corner ss_0C_1v71 -j 2`` with the extracted core and reference, the
 comparator's schematic and the potentiostat before its supply repair. The
-table below gives the model's figures from the CI run of section 5, with the
-extracted core, reference and comparator and the repaired potentiostat (model
-at ss_0C_1v71, model_frame at tt_27C_1v80, both with fixed seeds).
+table below gives the model's figures from the CI run of section 5, with
+every block extracted (model at ss_0C_1v71, model_frame at tt_27C_1v80, both
+with fixed seeds).
 
 .. list-table::
    :header-rows: 1
@@ -712,7 +713,7 @@ at ss_0C_1v71, model_frame at tt_27C_1v80, both with fixed seeds).
      - %
    * - Short frame codes at 1 and 4 nA, model against transistors, tt (model_frame)
      - 1
-     - 1
+     - 0
      - LSB
 
 .. image:: model_transfer.png
@@ -740,15 +741,15 @@ quantisation. Taking the quantisation out by hand gives the table below.
    :header-rows: 1
    :widths: 50 14 14
 
-   * - Source alone, 2.5 nA, ss_0C_1v71 (model)
+   * - Source alone, 2.5 nA, ss_0C_1v71 (model, CI)
      - Printed
      - Without quantisation
    * - Reference current, white and flicker
      - 0.468
      - 0.366
    * - isns (pass device channel noise and OTA_P)
-     - 0.678
-     - 0.612
+     - 0.683
+     - 0.618
    * - Threshold noise
      - 0.404
      - 0.281
@@ -759,9 +760,9 @@ quantisation. Taking the quantisation out by hand gives the table below.
      - 0.291
      -
 
-isns dominates, and its share rose from 0.533 to 0.612 LSB with the
+isns dominates. Its share rose from 0.533 to 0.612 LSB with the
 potentiostat's supply repair, whose replica feed adds the noise of the ibias
-node to vq. The reference's share fell from 0.596 LSB with the earlier
+node to vq, and is 0.618 LSB with the drawn potentiostat. The reference's share fell from 0.596 LSB with the earlier
 W 1 / L 8 mirror units to 0.366 LSB with the W 2 / L 16 units, whose fourfold
 area lowers the flicker noise below 10 Hz. Its white noise is 0.31 of the
 shot noise of Iref in power, because the mirror runs in strong inversion.
@@ -813,7 +814,8 @@ above, with the extracted reference.
      - 5.245 nA
      - 124.4 pA
 
-The worst case therefore takes the following values.
+The worst case therefore takes the following values, here from the CI run,
+whose sweep on every block extracted gave the same worst Iref.
 
 .. list-table::
    :header-rows: 1
@@ -826,7 +828,7 @@ The worst case therefore takes the following values.
      - 5.075 nA
      - ss_0C_1v71, 30 mismatch samples
    * - Largest pass current at zero sensor current (Iped, WE leakage and the sensor's 100 Gohm)
-     - 124.4 pA
+     - 124.3 pA
      - ff_70C_1v89, mismatch seed 14
    * - Longest align phase, C (vint after reset - vth) / Iref
      - 135.4 clocks
@@ -865,15 +867,19 @@ code of 17,000 at 5 nA, which fails the largest-code row. Its conversion
 time, 33.96 ms, stays inside the limit, so the conversion-time row alone
 would miss it (``signoff sim signoff/sokfoldslope.toml model --corner
 ss_0C_1v71 -j 2`` on a copy with the patch applied and the layout rebuilt).
+The sign-off plants this fault in the reference's own configuration, where
+the reference_top_of_range row catches it in seconds a corner instead of a
+rerun of the model bench. In the CI run the row's mean - 3 sigma fell to
+4.837 nA at ss_0C_1v71 with the fault, against 5.0003 nA.
 
 The model's short frame (2 folds of 64 clocks, noise off) on parameters from
 block runs at tt_27C_1v80 gave counts of 2, 27 and 99 at 0, 1 and 4 nA in the
-CI run. The whole circuit on transistors, run in the same bench, gave 3, 27
-and 99. The codes are 25 and 97 against 24 and 96, so the agreement is
-1 LSB. The two differ in the zero frame only, where the model ends with a
-residue of -0.43 mV and the transistors with -2.89 mV, so the model takes one
-down-clock fewer. The final residues of the 1 and 4 nA frames agree within
-0.09 mV, which is 0.04 LSB.
+CI run. The whole circuit on transistors, run in the same bench, gave the
+same counts, so the codes are 25 and 97 on both and the agreement is 0 LSB.
+In the earlier run with the comparator's first drawing, the transistors
+counted 3 in the zero frame and the agreement was 1 LSB. The final residues
+differ by 0.55 mV in the zero frame (-0.44 mV on the model, -0.98 mV on the
+transistors) and by 0.07 and 0.08 mV at 1 and 4 nA, which is 0.03 LSB.
 
 7 Logic
 =======
@@ -1204,15 +1210,15 @@ the extracted block (WE error of the block alone on an ideal bias, 20.3,
 16.6 and 26.6 mV at tt_27C_1v80, ss_0C_1v71 and ff_70C_1v89, against 50 mV).
 The potentiostat measures 187,106 um2 (452.8 by 413.3 um) and extracts as
 157 MOS devices, 8 of them dummies, against 122 MOS instances in the
-schematic.
+schematic; LVS matches 118 devices with parallel ones taken as one (CI run of
+section 5).
 
 .. image:: potentiostat_layout.png
 
 The table gives every potentiostat row on the extracted potentiostat, with
-the core, reference and comparator extracted as well. Each row was run once
-at its worst corner of the CI run by ``signoff sim signoff/sokfoldslope.toml
-BENCH --corner CORNER --samples 0 -j 1``, and the rows of potentiostat_ac,
-potentiostat_dc and potentiostat_loops were run at all three corners.
+the core, reference and comparator extracted as well, at its worst corner of
+the CI run of section 5 (commit 8df59c6), which runs every row at the three
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -1275,28 +1281,28 @@ potentiostat_dc and potentiostat_loops were run at all three corners.
      - fA
    * - short_frame at 1 nA and 4 nA (frame)
      - ±2 typical, ±3
-     - +1.39, +1.57
-     - ff_70C_1v89
+     - +1.00, +0.99
+     - tt_27C_1v80
      - LSB
    * - supply_current (frame)
-     - 60
-     - 31.2
-     - ff_70C_1v89
+     - 60 typical
+     - 29.8
+     - tt_27C_1v80
      - uA
 
 At the other corners the excess noise is 0.344 LSB at tt_27C_1v80 and
 0.306 LSB at ff_70C_1v89, and the WE error 20.1 and 16.6 mV at tt_27C_1v80
 and ss_0C_1v71. The drawn block raises vdd to isns at 2.6 kHz from 0.52 to
-0.85 pA/mV at ss_0C_1v71 (potentiostat_ac), which supply_step does not see.
-The two frames at ff_70C_1v89 took 560 s of wall time together. A
-zero-current frame with the extracted potentiostat (``signoff sim
-signoff/sokfoldslope.toml zero_frame --corner tt_27C_1v80 --samples 0 -j
-1``) gave a count of 3 (N0 at least 1) and 30.0 uA of supply current in
-332 s of wall time, against 232 s with the schematic potentiostat. With the
-extracted potentiostat, ``signoff sim signoff/sokfoldslope.toml leakage
---corner ff_70C_1v89 --samples 10 -j 2`` put the leakage_mismatch row at
-6.1 to 56.6 fA against 100 fA, above the 37.1 fA of the CI run because the
-mismatch draws follow the netlist.
+0.85 pA/mV at ss_0C_1v71 (potentiostat_ac, from a run on the working tree
+before the CI run), which supply_step does not see. The leakage_mismatch row
+reads 6.1 to 56.6 fA over its 10 samples against 100 fA, above the 37.1 fA of
+the run with the schematic potentiostat, because the mismatch draws follow
+the netlist. The extracted potentiostat does not slow the frames: the
+zero-frame deck at tt_27C_1v80, rerun alone with ``rusage all``, took 215,577
+Newton iterations with it and 214,943 with the schematic potentiostat
+(164 s and 161 s of analysis time, both runs on two threads). The 332 s and
+232 s that an earlier pair of runs gave most likely came from different loads
+on the machine.
 
 9.1 Analog macro
 ----------------
@@ -1366,28 +1372,33 @@ a fifth of the macro is empty.
      - 326.5 by 127.0
      - 41,451
    * - comparator
-     - 70.2 by 114.7
-     - 8,049
+     - 56.4 by 102.7
+     - 5,799
    * - driver row
      - 12.9 by 2.7
      - 35
 
-``signoff run signoff/sokfoldslope_top.toml`` ends with SIGNOFF PASS in
-3.4 minutes: DRC clean in KLayout and Magic, an LVS match against the
-schematic top with the leaf schematics and the kit's cells, a LEF that
-passes signoff's lef group, the frame row met on the extracted macro, and
-its planted fault (isns and iref exchanged where they enter the core)
-caught by LVS. In the extraction, no sensitive net couples more than 0.6 fF
+``signoff run signoff/sokfoldslope_top.toml`` ended with SIGNOFF PASS in
+6.6 minutes in the CI run of section 5 (commit 8df59c6), with the frame pair
+in series: DRC clean in KLayout and Magic, an LVS match of 375 devices
+against the schematic top with the leaf schematics and the kit's cells, a
+LEF of 787.33 by 835.06 um with 10 pins that passes signoff's lef group, the
+frame row met on the extracted macro, and its planted fault (isns and iref
+exchanged where they enter the core) caught by LVS. In the extraction, no sensitive net couples more than 0.6 fF
 to a clock or switch drive (vint to rst_sw, most of it inside the core).
 
 The frame row of the macro is the short frame at 4 nA after its zero-current
 frame at tt_27C_1v80, within ±2 LSB. The frame bench runs on the flat
 extracted netlist with ``--macro`` and reads Iref as the drain current of the
 kit PMOS devices whose drain or source lies on iref, which in the macro is
-the reference's output device alone. The table gives the figures of that
-run on the extracted macro. The zero-current frame ends at 2, one count below
-a run of the macro before the potentiostat's regulator units changed, so
-the error sits near +1 LSB and shows mostly quantisation.
+the reference's output device alone. The table gives the figures of the CI
+run on the extracted macro. Beside it, the frame on the extracted blocks
+under the schematic top at the same corner and current counts 2 and 99 and
+has an error of +0.99 LSB (section 5). The macro counts one fewer at 4 nA,
+one step of the short frame's quantisation. The two netlists differ in the
+macro's wiring and its extracted driver cells, against the wire estimates
+and the kit's SPICE cells of the schematic top; the one count was not traced
+further.
 
 .. list-table::
    :header-rows: 1
@@ -1397,15 +1408,15 @@ the error sits near +1 LSB and shows mostly quantisation.
    * - Count of the zero-current frame (N0)
      - 2
    * - Count at 4 nA
-     - 99
+     - 98
    * - Ideal code, 128 Is / Iref
-     - 96.014
+     - 96.012
    * - Error
-     - +0.986 LSB
+     - -0.012 LSB
    * - Iref
      - 5.333 nA
    * - Supply current
-     - 30.2 uA
+     - 29.9 uA
 
 .. image:: sokfoldslope_layout.png
 
@@ -1681,11 +1692,11 @@ The circuit has the following limitations.
 * The host waits of section 4 are long, because OTA_P has a DC gain near 3.5.
 * The leakage into sum follows the integrator's offset at about 22 fA/mV on
   the extracted core, so an offset above about 4 mV at ff_70C_1v89 would
-  reach the limit. Ten samples reached 37.1 fA in the CI run of section 5.
+  reach the limit. Ten samples reached 56.6 fA in the CI run of section 5.
 * The whole-circuit frame was not run at the crossings of section 8.
 * A short frame whose decision lies within about 0.1 mV of the threshold can
-  differ by one count between the model and the transistors, which is the
-  1 LSB of the agreement row (section 6).
+  differ by one count between the model and the transistors, which the
+  agreement row allows (1 LSB; 0 in the CI run, section 6).
 * The model's code noise draws every conversion from its own seed, which
   overstates the flicker noise of the reference in one record of 64
   conversions.

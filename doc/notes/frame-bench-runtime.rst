@@ -204,14 +204,23 @@ the limits of the short-frame rows.
 
 With the potentiostat drawn as well, the whole sign-off on a clean clone took
 32 to 35 minutes on eight cores, over the 30 minutes the project aims at.
-About half of that CPU time goes into 27 transistor frames: 6 frame pairs of
+Most of its CPU time goes into 27 transistor frames: 6 frame pairs of
 the frame bench, 10 mismatch samples of zero_frame, 3 frames of model_frame
 and the frame pair on the extracted macro. A zero frame at tt_27C_1v80 took
 215,577 Newton iterations and 57,596 time points, 13,384 of them rejected. A
-histogram of the accepted points over 20 clocks in mid-frame gave 166 points
+histogram of the accepted points over 20 clocks of the align phase (15 to
+35 us, in a run stopped at 40 us) gave 166 points
 a clock: 46 at the 20 ns largest step, 50 within 5 ns of the rising clock
 edge and 70 within 40 ns of the falling edge, where the comparator decides.
 Most of the time goes into loading the devices (60 %) and factoring (22 %).
+The same first 40 us of the zero frame with the comparator's clock input
+tied to vss, as a diagnostic, took 14,229 Newton iterations against 33,303,
+so the comparator's decisions take more than half of the work of a clock.
+In the up phase, 128 of the zero frame's 266 clocks, the sequencer uses only
+the last decision of each fold. A comparator clock held off in the other
+up-clocks would save about a quarter of each frame, if the comparator's
+share there is the same, and the comparator's supply current in them. It
+changes the macro and the sequencer's ports, and was not made here.
 
 Looser tolerances for the frames alone were tried, each rerun alone from
 the decks of ``signoff sim signoff/sokfoldslope.toml frame --corner CORNER
@@ -268,3 +277,32 @@ enough to the threshold that the looser tolerance carries it across.
 The frames therefore keep the configuration's reltol of 1e-4. A 100 ns
 largest step at 1e-4 gave the same residue within 1 uV, but saved only 2 to
 7 % of the iterations, and was left out as well.
+
+What could be saved lay in running too many simulations at once. The
+sign-off command starts one run a core, but each frame run held its two
+ngspice processes at once, and make test started all six configurations
+together, so the first ten minutes ran about 24 processes on eight cores.
+Fourteen copies of the first 40 us of the zero frame at tt_27C_1v80, started
+together, took 39.6 s of CPU time each, against 33.0 s for eight copies and
+30.6 s for one: past one process a core, the machine did about 15 % less
+work in the same time. The sign-off of the converter's configuration alone
+at ``-j 8`` then took 28.6 minutes and 12,789 s of CPU time.
+
+The frame bench now runs the two frames of a pair one after the other in a
+sign-off run, and at once only in make sim (FRAME_AT_ONCE=2), where nothing
+else runs. model_frame keeps its three frames at once, because the sign-off
+starts it after most other runs and it would otherwise end the run alone.
+make test gives the converter's configuration every core and runs the other
+five configurations one after another beside it with two jobs each
+(scripts/signoff_all.sh). The planted fault of an extra reference stack
+unit moved to the reference's configuration, whose reference_top_of_range
+row catches it with DC runs, where it reran the model bench before.
+
+.ci/run on a clean clone of commit 8df59c6 with the sign-off lock beside it
+then took 26.6 minutes on eight cores and 11,790 s (3.3 hours) of CPU time,
+every configuration ending SIGNOFF PASS with the same figures as before. The
+converter's configuration took 1,561 s, the others 733 s together beside
+it. In the converter's run the frame pairs ran from its start to 10 minutes,
+the zero_frame samples to 14 minutes, model_frame from 15 to 24 minutes and
+the model bench from 15 to 23 minutes, beside the charge runs, which ended
+last at 25.5 minutes, before the planted faults' last minute.
