@@ -17,6 +17,10 @@ set -u
 logs=$1 main=$2 main_jobs=$3 side_jobs=$4
 shift 4
 configs=("$@")
+side=()
+for config in "${configs[@]}"; do
+    [ "$config" = "$main" ] || side+=("$config")
+done
 
 name() { basename "$1" .toml; }
 
@@ -32,14 +36,14 @@ run_one() {
 
 side_lane() {
     local config
-    for config in "${configs[@]}"; do
-        [ "$config" = "$main" ] || run_one "$config" "$side_jobs"
+    for config in "${side[@]}"; do
+        run_one "$config" "$side_jobs"
     done
 }
 
 rm -rf "$logs" && mkdir -p "$logs" || exit 1
 echo "Running $main with $main_jobs jobs, and beside it one after another with" \
-     "$side_jobs jobs each: $(for c in "${configs[@]}"; do [ "$c" = "$main" ] || printf '%s ' "$c"; done)"
+     "$side_jobs jobs each: ${side[*]}"
 echo "Logs in $logs"
 
 # Background jobs of a non-interactive shell ignore SIGINT, so the trap ends
