@@ -12,7 +12,8 @@ sokfoldslope datasheet
 sokfoldslope is a folded dual-slope current-to-digital converter for
 amperometric glucose sensors on SKY130. It holds the working electrode (WE) of
 the sensor at Vpol = 0.6 V and converts 0 to 5 nA of anodic current to a
-14-bit count within 34 ms, from one 1.71 to 1.89 V supply over 0 to 70 C.
+14-bit code (the count less N0) within 34 ms, from one 1.71 to 1.89 V supply
+over 0 to 70 C.
 
 A single dual-slope integration of 5 nA over 16 ms would need about 100 pF.
 The ramps are instead folded into 64 up/down cycles on a 2 pF MIM capacitor,
@@ -50,13 +51,15 @@ The analog top ``sokfoldslope`` has the following ports.
      - in
      - polarisation voltage, 0.6 V, from a source of 1 kohm or less; the
        pass-gate replica returns 0.09 to 0.15 uA out of the pin into the
-       source
+       source; its noise reaches isns through the potentiostat
    * - we
      - in/out
      - working electrode
    * - ibias
      - in
-     - 1 uA bias current, drawn out of the pin, within ±2 %
+     - 1 uA bias current, drawn out of the pin, within ±2 %; Iref is
+       ibias / 190, so the relative noise of ibias reaches the count as that
+       of Iref
    * - clk
      - in
      - 1 MHz conversion clock
@@ -148,7 +151,8 @@ Iped is a 100 pA pedestal sink on WE, which keeps the count positive and the
 potentiostat biased at zero sensor current. The host subtracts N0, the count
 of a conversion at zero sensor current, which holds Iped and the constant
 switch charge. A conversion that reaches 34,000 clocks ends with count 65,535
-(over-range). count is not clipped at 16,383.
+(over-range). count is not clipped at 16,383. The count itself, N0
+included, needs 15 bits at 5 nA: the worst case of section 6 counts 16,544.
 
 The full scale is 5 nA plus a guard band. Iref is 5.26 nA at ss_0C_1v71 and
 5.33 nA at tt_27C_1v80 with nominal devices, so that at Iref's mean - 3 sigma
@@ -443,13 +447,13 @@ cell was not run.
      - 0.72
      - 0.80
      - mV
-   * - isns noise in the count at 2.5 nA (potentiostat_ac, CI)
+   * - isns noise in the count at 2.5 nA, noiseless ibias and vpol (potentiostat_ac, CI)
      - reported
      - 0.536
      - 0.550
      - 0.525
      - LSB rms
-   * - Potentiostat excess over the pass stack's channel noise (potentiostat_ac, CI)
+   * - Potentiostat excess over the pass stack's channel noise, noiseless ibias and vpol (potentiostat_ac, CI)
      - 0.40 own
      - 0.344
      - 0.378
@@ -695,7 +699,7 @@ with fixed seeds).
      - 2
      - 0.85
      - LSB
-   * - Code noise at 2.5 nA, 64 conversions (model)
+   * - Code noise at 2.5 nA, 64 conversions, with a noiseless ibias and vpol (model)
      - 1.2 (0.9 stretch)
      - 0.881
      - LSB rms
@@ -732,16 +736,17 @@ The floor that shot noise and quantisation set can be computed by hand at
 ss_0C_1v71. The pass current of 2.605 nA over the up-time of 16.384 ms gives
 sqrt(q I T) = 2.62 fC, which is 0.497 LSB of 5.257 fC. A shot-limited reference
 over the down-time of 8.12 ms gives the same 0.497 LSB, and quantisation gives
-0.289 LSB. Together they make 0.76 LSB rms, so the model's 0.881 LSB sits 16 %
-above that floor. The bench also runs each source alone, with the 64 inputs
-spread over one LSB, so that each figure holds that source and the
-quantisation. Taking the quantisation out by hand gives the table below.
+0.289 LSB. Together they make 0.76 LSB rms, so the model's 0.881 LSB, with a
+noiseless ibias and vpol, sits 16 % above that floor. The bench also runs each
+source alone, with the 64 inputs spread over one LSB, so that each figure
+holds that source and the quantisation. Taking the quantisation out by hand
+gives the table below.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 14 14
 
-   * - Source alone, 2.5 nA, ss_0C_1v71 (model, CI)
+   * - Source alone, 2.5 nA, ss_0C_1v71, with a noiseless ibias and vpol (model, CI)
      - Printed
      - Without quantisation
    * - Reference current, white and flicker

@@ -357,3 +357,10 @@ stands and the test or run that covers it.
        on the same eight cores.
      - ``make sim`` and ``make layout`` on a clean clone, the frame bench's
        unit tests
+   * - R27
+     - The datasheet called the output a 14-bit count, though it holds N0
+       (16,544 at 5 nA), and omitted that code noise assumed a noiseless
+       ibias and vpol.
+     - minor
+     - The datasheet and README now say both.
+     - none needed

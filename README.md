@@ -53,11 +53,11 @@ sokfoldslope datasheet, section 5, has all corners.
 | Integrator loop phase margin, worst corner | 55.6 deg | 45 deg | integrator_loop |
 | Leakage into sum at ff_70C_1v89, 10 mismatch samples | at most 56.6 fA | 100 fA | leakage |
 | Potentiostat phase margin, worst corner | 102.8 deg | 45 deg | potentiostat_ac |
-| Potentiostat excess isns noise in the count at 2.5 nA, worst corner (.noise estimate) | 0.378 LSB rms | 0.40 LSB (own share) | potentiostat_ac |
+| Potentiostat excess isns noise in the count at 2.5 nA, worst corner, noiseless ibias and vpol (.noise estimate) | 0.378 LSB rms | 0.40 LSB (own share) | potentiostat_ac |
 | Count error of a 1 mV vdd step during a conversion, worst corner | 0.52 LSB | 1 LSB (own row) | supply_step |
 | WE error over 0.1 to 5 nA, worst corner | 26.0 mV | 50 mV (own row) | potentiostat_dc |
 | INL of a full conversion, 0 to 5 nA, ss_0C_1v71 | 0.85 LSB | 2 LSB | model |
-| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71 | 0.881 LSB rms | 1.2 LSB (0.9 stretch) | model |
+| Code noise at 2.5 nA, 64 conversions, ss_0C_1v71, with a noiseless ibias and vpol | 0.881 LSB rms | 1.2 LSB (0.9 stretch) | model |
 | Conversion time at 5 nA, Iref at mean - 3 sigma of 30 samples a corner with ibias 2 % low, worst pedestal and align | 33.08 ms | 34 ms | model |
 | Largest code at 5 nA, same case | 16,144 | 16,383 (own row) | model |
 | Short frame codes, model against transistors | 0 LSB | 1 LSB | model_frame |
